@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+This table follows the findings R1 to R14 of "Design review of the plan" in the library's own terms. For each finding it gives the case that fails, the severity, the fix in the project and the test or run that covers it. A cover marked "not yet built" belongs to a later step of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 0.36 um nfet named sky130_fd_pr__nfet_01v8 stops ngspice with "could not find a valid modelname", and Magic would extract it as sky130_fd_pr__special_nfet_01v8, so LVS would fail on the device kind.
+     - high
+     - Schematics name nfets under 0.42 um sky130_fd_pr__special_nfet_01v8, and ubslack.netlist hands them to lclayout as nfet_01v8.
+     - tests/test_schematic_op.py (the .op of ub_dlystage_1 at tt_025C_1v80 and ss_100C_1v60, and the narrow nfet case that must fail), and signoff's lvs.
+   * - R2
+     - At ss, 1.60 V and 100 C, two series minimum pfets writing INTA against one minimum keeper nfet reach only 0.06 V, far short of the 0.75 V trip point.
+     - high
+     - Conditional keepers in ub_tms_1, whose hold path is cut by the inputs that turn on the opposing writer.
+     - The table1 and window benches at ss, and a DC writability case in the TMS schematic tests (not yet built).
+   * - R3
+     - About 1,600 TMS simulations a corner, each loading the models in its own ngspice process, take hours on two cores.
+     - high
+     - The characteriser runs one session per table or bisection, bisects coarse then fine for a fixed count of steps, and keeps raw measurements so that Liberty is rewritten without simulation.
+     - The characterisation stage's wall time printed on a two-core run (not yet built).
+   * - R4
+     - lclayout 0.0.18 crashes in notch filling under KLayout 0.30.12, and its placer was still placing at 11 GB for 44 devices.
+     - high
+     - KLayout is pinned at 0.29.12, every cell over about 20 devices has a committed placement file, every run has count and memory limits, and a half too large for the placer is built as two abutted pieces.
+     - CI, which generates every cell from source with lclayout 0.0.18 under KLayout 0.29.12, with the committed placement file and the count and memory limits.
+   * - R5
+     - In BDM the circuit flags an edge arriving t after launch once T/2 falls below t + t0, but a model that keeps the D0 offset only as a timing check waits until T/2 falls below t, so every endpoint of the sweep lands 2 to 4 steps off.
+     - high
+     - The ub_tms_1 model delays DN by the Liberty detection offset, the sweep counts the offset against the edge that opens the window, and the window bench's offset is compared once with Liberty.
+     - A sweep of one excited path of known OpenSTA delay, which must land within one step (not yet built).
+   * - R6
+     - A double-height TMS wider than 13.34 um (29 sites) cannot sit between tap columns that alternate 13.8 um apart in neighbouring rows.
+     - medium to high
+     - ub_tms_1 is built from two balanced halves of at most 29 sites.
+     - An early block run (``signoff run --early``) that places TMS cells between the kit's taps (not yet built).
+   * - R7
+     - In any one stopped-clock state only one of INTA and INTB floats, so with D low a missing INTA keeper goes unseen.
+     - medium to high
+     - The keeper bench idles in four states (each mode with D low and high) and holds ERR_N high and low, and reports the worst droop of each node.
+     - The keeper bench and the keeper fault, which must fail keeper_inta (not yet built).
+   * - R8
+     - Changing M while RN_ERR is low leaves the new mode's error condition on INTA and INTB, so the discharge stack fights the precharge pfet and ERR_N settles near mid-rail.
+     - medium
+     - The ERR_N discharge network has a foot nfet gated by RN_ERR.
+     - errhold_cleared_under_error and signoff's logic check (not yet built).
+   * - R9
+     - After a BDM error, an RN_ERR release just after the CK rise, before INTA and INTB are reset, discharges ERR_N again from the old window.
+     - medium
+     - RN_ERR has recovery and removal against both window edges in each mode.
+     - errhold_release_after_close and signoff's arcs on the Liberty constraints (not yet built).
+   * - R10
+     - With all 16 stages on TRIM[15:0], the all-ones pattern never turns the edge, so the delayed clock is constant.
+     - medium
+     - The last stage has T tied low, TRIM[14:0] gives codes 0 to 15, and the ladder fault sits on a stage below the last.
+     - The design of ub_dlystage_1, which turns the edge whenever T is low. The ladder bench measuring all 16 codes, ladder_codes (not yet built).
+   * - R11
+     - A code adds one forward and one return NAND of 48 to 60 ps each at tt, so 16 codes span under 2 ns, and the bench did not print the mean_step_ps that the stretch row reads.
+     - medium
+     - Each ub_dlystage_1 carries a delay element in its forward path, and the ladder bench prints mean_step_ps.
+     - The design of ub_dlystage_1. ladder_step at tt, a stretch row, printed by the ladder bench (not yet built).
+   * - R12
+     - At ss the ladder is about twice as slow, so a code near half the period leaves a trimmed phase shorter than the TMS's minimum pulse width.
+     - medium
+     - The datasheet gives the legal codes for each corner and period, and the trim bench runs at both corners.
+     - trim_high_falls and trim_low_falls at a 20 ns period (not yet built).
+   * - R13
+     - The FDM and BDM limiting networks are near mirror images, so pulse widths swapped in Liberty may stay within signoff's 30% disturbance margin and pass arcs.
+     - medium
+     - The Liberty writer's own test against the saved measurements catches the swap. A miss by arcs stays listed, and the circuit is not changed to make it visible.
+     - Two [[fault]] entries for the swapped widths (not yet built).
+   * - R14
+     - A 1000 us keeper idle at a 1 ns step takes 7.5 min, a rule test with one deck run per rule runs the kit's deck about 90 times, Icarus drops INTERCONNECT delays without -ginterconnect, and the stage budgets filled all 60 min.
+     - low to medium
+     - The keeper deck sets a 1 us step limit for the idle, all rule cases go in one layout and one deck run, Icarus runs with -gspecify and -ginterconnect, and the budget totals 45 min.
+     - tests/test_tech_rules.py for the rule cases in one layout and one deck run. The keeper bench and the one-path SDF comparison of the sweep study (not yet built). The wall time that CI prints for each stage.

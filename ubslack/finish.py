@@ -1,0 +1,225 @@
+import klayout.db as db
+
+from . import template as t
+
+LI5_END = 80
+LI_SPACE = 170
+LI_WIDTH = 170
+
+
+class FinishError(Exception):
+    pass
+
+
+def region(cell, layout, name):
+    index = layout.find_layer(*t.LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def labels(cell, layout, name):
+    index = layout.find_layer(*t.LAYERS[name])
+    found = []
+    if index is None:
+        return found
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            text = shape.text
+            found.append((text.string, text.x, text.y))
+    return found
+
+
+def box_region(x0, y0, x1, y1):
+    return db.Region(db.Box(x0, y0, x1, y1))
+
+
+def li5_extension(licon, li1):
+    # li1 must pass a licon by LI5_END on both sides of one axis; each axis is tried
+    # with only the ends that li1 does not already cover
+    b = licon.bbox()
+    own = li1.interacting(db.Region(b))
+    others = li1 - own
+    axes = [
+        [db.Box(b.left, b.top, b.right, b.top + LI5_END), db.Box(b.left, b.bottom - LI5_END, b.right, b.bottom)],
+        [db.Box(b.right, b.bottom, b.right + LI5_END, b.top), db.Box(b.left - LI5_END, b.bottom, b.left, b.top)],
+    ]
+    options = []
+    for ends in axes:
+        needed = db.Region()
+        for end in ends:
+            if not (db.Region(end) - own).is_empty():
+                needed += db.Region(end)
+        if needed.is_empty():
+            return db.Region()
+        options.append(needed)
+    options.sort(key=lambda r: r.area())
+    for needed in options:
+        grown = needed + own
+        if (others & grown).is_empty() and others.separation_check(grown, LI_SPACE).is_empty():
+            return needed
+    raise FinishError(f'no clean li.5 extension for the licon at {b.center()}')
+
+
+def track_squares(width):
+    half = t.MCON // 2
+    for x in range(t.TRACK_X0, width, t.SITE_WIDTH):
+        for j in range(1, 7):
+            y = t.TRACK_Y0 + t.TRACK_PITCH_Y * j
+            yield x, y, db.Box(x - half, y - half, x + half, y + half)
+
+
+def pin_access(net, li1, width):
+    # a pin sits on a li1 track point; where the net's li1 covers none, the shortest
+    # straight li1 stub that keeps li.3 to every other net joins one to it
+    others = li1 - li1.interacting(net)
+    covered = [(x, y) for x, y, square in track_squares(width) if (db.Region(square) - net).is_empty()]
+    if covered:
+        return covered, db.Region()
+
+    best = None
+    pieces = [polygon.bbox() for polygon in net.decompose_trapezoids_to_region().each()]
+    for x, y, square in track_squares(width):
+        for piece in pieces:
+            horizontal = db.Region(db.Box(min(square.left, piece.left), square.bottom,
+                                          max(square.right, piece.right), square.top))
+            horizontal += db.Region(db.Box(piece.left, min(piece.bottom, square.bottom),
+                                           piece.right, max(piece.top, square.top)))
+            vertical = db.Region(db.Box(square.left, min(square.bottom, piece.bottom),
+                                        square.right, max(square.top, piece.top)))
+            vertical += db.Region(db.Box(min(piece.left, square.left), piece.bottom,
+                                         max(piece.right, square.right), piece.top))
+            for stub in (horizontal, vertical):
+                stub = stub.merged() - net
+                grown = (stub + net).merged()
+                if not (others & grown).is_empty():
+                    continue
+                if not others.separation_check(grown, LI_SPACE).is_empty():
+                    continue
+                if not grown.width_check(LI_WIDTH).is_empty():
+                    continue
+                if best is None or stub.area() < best[0]:
+                    best = (stub.area(), (x, y), stub)
+    if best is None:
+        return [], db.Region()
+    return [best[1]], best[2]
+
+
+def finish(source_gds, cell_name, signal_ports, out_gds):
+    source = db.Layout()
+    source.read(str(source_gds))
+    cell = source.cell(cell_name)
+    if cell is None:
+        raise FinishError(f'{source_gds} has no cell {cell_name}')
+
+    boundary = region(cell, source, 'pr_boundary')
+    if boundary.is_empty():
+        raise FinishError(f'{source_gds} has no abutment box')
+    generated_width = boundary.bbox().width()
+    if generated_width % t.SITE_WIDTH or boundary.bbox().height() != t.ROW_HEIGHT:
+        raise FinishError(f'{source_gds}: abutment box {boundary.bbox()} is off the site grid')
+
+    # the generated cell sits whole, half a site in from each side edge, which puts
+    # its gate columns on the li1 tracks and keeps diffusion 0.315 um from the edges
+    shift = db.Trans(t.SITE_WIDTH // 2, 0)
+    width = generated_width + t.SITE_WIDTH
+    height = t.ROW_HEIGHT
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell_name)
+    index = {name: layout.layer(*spec) for name, spec in t.LAYERS.items()}
+
+    def take(name):
+        return region(cell, source, name).transformed(shift).merged()
+
+    diff = take('diff')
+    poly = take('poly')
+    licon = take('licon1')
+    li1 = take('li1')
+    mcon = take('mcon')
+    met1 = take('met1')
+    nwell = take('nwell')
+
+    # rails
+    li1 += box_region(0, -t.LI1_RAIL_HALF, width, t.LI1_RAIL_HALF)
+    li1 += box_region(0, height - t.LI1_RAIL_HALF, width, height + t.LI1_RAIL_HALF)
+    met1 += box_region(0, -t.MET1_RAIL_HALF, width, t.MET1_RAIL_HALF)
+    met1 += box_region(0, height - t.MET1_RAIL_HALF, width, height + t.MET1_RAIL_HALF)
+    half = t.MCON // 2
+    for y in (0, height):
+        row = mcon.interacting(box_region(0, y - half, width, y + half))
+        for x in range(t.TRACK_X0, width, t.SITE_WIDTH):
+            via = box_region(x - half, y - half, x + half, y + half)
+            if (row & via).is_empty() and row.separation_check(via, t.MCON_SPACE).is_empty():
+                mcon += via
+
+    # li.5 ends
+    li1.merge()
+    for polygon in licon.each():
+        extension = li5_extension(db.Region(polygon), li1)
+        if not extension.is_empty():
+            li1 += extension
+            li1.merge()
+
+    # wells and implants
+    nwell += box_region(-t.NWELL_OVERHANG, t.NWELL[0], width + t.NWELL_OVERHANG, t.NWELL[1])
+    nsdm = box_region(0, t.NSDM[0], width, t.NSDM[1])
+    psdm = box_region(0, t.PSDM[0], width, t.PSDM[1])
+    hvtp = box_region(0, t.HVTP[0], width, t.HVTP[1])
+
+    poly_licon = licon - licon.interacting(diff)
+    low, high = t.NPC
+    if not poly_licon.is_empty():
+        low = min(low, poly_licon.bbox().bottom - t.NPC_ENCLOSURE)
+        high = max(high, poly_licon.bbox().top + t.NPC_ENCLOSURE)
+    npc = box_region(0, low, width, high)
+
+    outline = box_region(0, 0, width, height)
+    for name, shapes in [('diff', diff), ('poly', poly), ('licon1', licon), ('li1', li1),
+                         ('mcon', mcon), ('met1', met1), ('nwell', nwell.merged()),
+                         ('nsdm', nsdm), ('psdm', psdm), ('hvtp', hvtp), ('npc', npc),
+                         ('areaid_sc', outline), ('pr_boundary', outline)]:
+        top.shapes(index[name]).insert(shapes.merged())
+
+    # signal pins on the li1 tracks
+    li1.merge()
+    placed = {}
+    for text, x, y in labels(cell, source, 'li1_label'):
+        if text not in signal_ports or text in placed:
+            continue
+        point = shift * db.Point(x, y)
+        net = li1.interacting(box_region(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        if net.is_empty():
+            raise FinishError(f'label {text} is on no li1')
+        points, stub = pin_access(net, li1, width)
+        if not points:
+            raise FinishError(f'pin {text} reaches no li1 track point')
+        if not stub.is_empty():
+            li1 += stub
+            li1.merge()
+        placed[text] = points
+    missing = [p for p in signal_ports if p not in placed]
+    if missing:
+        raise FinishError(f'no label from lclayout for {", ".join(missing)}')
+
+    top.shapes(index['li1']).clear()
+    top.shapes(index['li1']).insert(li1)
+    for text, points in placed.items():
+        for x, y in points:
+            top.shapes(index['li1_pin']).insert(db.Box(x - half, y - half, x + half, y + half))
+        x, y = points[0]
+        top.shapes(index['li1_label']).insert(db.Text(text, x, y))
+
+    # supply pins and well labels
+    for text, y in (('VGND', 0), ('VPWR', height)):
+        rail = db.Box(0, y - t.MET1_RAIL_HALF, width, y + t.MET1_RAIL_HALF)
+        top.shapes(index['met1_pin']).insert(rail)
+        top.shapes(index['met1_label']).insert(db.Text(text, width // 2, y))
+    top.shapes(index['nwell_pin']).insert(db.Box(t.TRACK_X0 - half, height - half, t.TRACK_X0 + half, height + half))
+    top.shapes(index['nwell_label']).insert(db.Text('VPB', t.TRACK_X0, height))
+    top.shapes(index['pwell_pin']).insert(db.Box(t.TRACK_X0 - half, -half, t.TRACK_X0 + half, half))
+    top.shapes(index['pwell_label']).insert(db.Text('VNB', t.TRACK_X0, 0))
+
+    layout.write(str(out_gds))
+    return {'width': width, 'height': height, 'pins': placed}

@@ -1,0 +1,53 @@
+# ubslack
+
+ubslack is a library of SKY130 standard cells for in-situ timing monitoring. The cells sit in sky130_fd_sc_hd rows and abut the kit's own cells. The central cell is a timing-monitoring sequential, a flip-flop with a dynamic error detector that flags a late data transition in a forward and in a backward detection mode. The other cells make the trimmed clock that sets the detection window.
+
+Today the library holds one cell.
+
+| cell | function | inputs | outputs |
+|---|---|---|---|
+| ub_dlystage_1 | one stage of a thermometer-coded NAND delay ladder | A, T, RI | Y, RO |
+
+## Tools
+
+| tool | use |
+|---|---|
+| Magic | DRC, and extraction for LVS and parasitics |
+| Netgen | LVS |
+| KLayout | DRC with the kit's deck |
+| ngspice | simulation of benches and models |
+| sky130A | the process kit, under `$PDK_ROOT` |
+| GNU make | the build |
+| Python 3.11 | layout generation and tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
+| signoff | the project's sign-off command |
+
+Every tool is required, and a stage whose tool is missing fails. CI builds the Python environment in `.venv` with `.ci/run`. Make uses `.venv/bin/python` unless `PYTHON` names another interpreter.
+
+## Commands
+
+Both commands run from the repository's root.
+
+| command | runs |
+|---|---|
+| `make` | layout, extraction, then `signoff run signoff/ubslack.toml` |
+| `make check` | the tests, then everything that `make` runs |
+
+`make check` is the test command. Each stage also has a target of its own (`layout`, `extract`, `liberty`, `block`, `study`, `signoff`, `test`) and prints its wall time when it ends. Build output goes under `build/`.
+
+## Sign-off
+
+The library is signed off only when the last line of `signoff run signoff/ubslack.toml` reads SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and is not a sign-off. The signoff stage prints that list before it runs.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `cells/` | the cells' schematics |
+| `tech/` | the layout generator's technology file for sky130A hd rows |
+| `ubslack/` | the Python package that generates and finishes the layouts |
+| `lef/` | the committed LEF abstracts |
+| `lib/` | the Liberty models |
+| `signoff/` | the sign-off configuration, its limits and the pending list |
+| `benches/` | the ngspice benches |
+| `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/` |
+| `doc/` | the datasheet and the design description |
