@@ -17,7 +17,7 @@ XMD7 Y slow VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XMD8 Y slow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * turn nand, on A and T inverted
-XMI1 tn T VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMI1 tn T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMI2 tn T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMT1 turn A nt1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMT2 nt1 tn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -30,8 +30,4 @@ XMR2 nr1 turn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMR3 RO RI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMR4 RO turn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
-* gate-tied devices that join the diffusion strips, always off
-XMX1 turn VGND tn VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMX2 fwd VGND Y VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMX3 tn VPWR Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends

@@ -82,3 +82,33 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - low to medium
      - The keeper deck sets a 1 us step limit for the idle, all rule cases go in one layout and one deck run, Icarus runs with -gspecify and -ginterconnect, and the budget totals 45 min.
      - tests/test_tech_rules.py for the rule cases in one layout and one deck run. The keeper bench and the one-path SDF comparison of the sweep study (not yet built). The wall time that CI prints for each stage.
+
+Later cases
+-----------
+
+A second reading of the plan raised four cases. Each concerns a part that is not built yet, so none has been simulated. The rule each case calls for is written into that part's row in ``signoff/pending``, and the check that will show it is listed there as a bench or block step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - rule for the part
+     - check
+   * - C1
+     - In FDM with RN_ERR high, a D edge that misses the flip-flop's setup time can reach DN too late to show two levels in the high phase, so Q is wrong and ERR stays low.
+     - The FDM detection offset exceeds setup for both D edges at every corner and slew.
+     - bench:fdm_setup, a fine sweep of D across the CK rise where every point gives a correct Q or ERR high (not yet built).
+   * - C2
+     - In the block in FDM at a long period, short paths such as P[0] settle inside the window that the same edge opens, so ERR fires on correct data.
+     - An FDM high phase is chosen and the least delay to every TMS D pin is constrained beyond it at the fast corner.
+     - block:fdm_hold, the routed block simulated in FDM at a relaxed period with no ERR (not yet built).
+   * - C3
+     - A ub_tdet_1 pulse at its largest load can end before it discharges the dynamic node of ub_dynor10_1, so a transition is lost.
+     - The ub_tdet_1 pulse exceeds the least input pulse of ub_dynor10_1 at every corner.
+     - bench:pulse_chain, one edge of either polarity through both cells sets Y (not yet built).
+   * - C4
+     - Raising LOW while the clock runs switches ub_dutytrim_1 from AND to OR while CKD is still high, which makes an extra clock pulse of any width.
+     - LOW and TRIM change only while BYPASS is high, and BYPASS changes only with CK stopped low and the ladder settled.
+     - block:clock_change, the block simulation of this sequence checking for extra clock edges (not yet built).

@@ -30,6 +30,7 @@ kit_minimum = {
     'm1.2': 140,
     'm1.5': 60,
     'm1.6': 83000,
+    'ct.2': 190,
     'nwell.2a': 1270,
 }
 
@@ -81,7 +82,7 @@ routing_layers = {
     l_pdiffusion: '',
     l_poly: 'hv',
     l_metal1: 'hv',
-    l_metal2: '',
+    l_metal2: 'hv',
 }
 
 # each rule entry: layers, kit rule name, and a value where it is not the kit minimum
@@ -90,14 +91,32 @@ spacing_rules = [
     (l_pdiffusion, l_pdiffusion, 'difftap.3'),
     (l_pdiffusion, l_ndiffusion, 'difftap.3'),
     (l_ndiffusion, l_poly_contact, 'licon.14'),
-    (l_pdiffusion, l_poly_contact, 'licon.14'),
     (l_poly, l_ndiffusion, 'poly.4'),
     (l_poly, l_pdiffusion, 'poly.4'),
-    (l_poly, l_poly, 'poly.2'),
     (l_poly, l_ndiff_contact, 'licon.11'),
     (l_poly, l_pdiff_contact, 'licon.11'),
+    (l_poly, l_poly, 'poly.2'),
     (l_metal1, l_metal1, 'li.3'),
-    (l_metal2, l_metal2, 'm1.2'),
+    (l_via1, l_via1, 'ct.2'),
+]
+
+# Magic holds a poly licon in the psdm band 0.235 um from p-diffusion (licon.9 with
+# psdm.5a), more than licon.14
+spacing_rules += [
+    (l_pdiffusion, l_poly_contact, 'licon.14', 235),
+]
+
+# lclayout draws both rails at li1 width, and the finisher widens the met1 rails to
+# 0.48 um; met1 keeps 100 nm more than m1.2 so that no wire comes within m1.2 of them
+rail_widening = 240 - kit_minimum['li.1'] // 2
+spacing_rules += [
+    (l_metal2, l_metal2, 'm1.2', kit_minimum['m1.2'] + 100),
+]
+
+# lclayout checks a new mcon only against the rails it drew, so its met1 cover is kept
+# m1.2 from the widened rail here
+spacing_rules += [
+    (l_via1, l_metal2, 'm1.2', kit_minimum['m1.2'] + kit_minimum['m1.5'] + rail_widening),
 ]
 
 # licon.5c on every side also meets licon.5a, licon.8a on every side also meets licon.8
@@ -138,7 +157,7 @@ min_spacing.update(unused['min_spacing'])
 minimum_enclosure.update(unused['minimum_enclosure'])
 
 pin_layer = l_metal1
-power_layer = [l_metal1]
+power_layer = [l_metal1, l_metal2]
 connectable_layers = {l_nwell}
 
 # hd template
@@ -149,19 +168,18 @@ gate_length = 150
 # the nearest source or drain contact, which at poly.8 blocks the contact row next to
 # the gate end; 25 nm more poly clears it
 gate_extension = kit_minimum['poly.8'] + 25
-transistor_offset_y = gate_extension + (kit_minimum['poly.2'] + 1) // 2
+transistor_offset_y = gate_extension + (min_spacing[(l_poly, l_poly)] + 1) // 2
 
 routing_grid_pitch_x = unit_cell_width // 2
 routing_grid_pitch_y = 340
 grid_offset_x = routing_grid_pitch_x
 grid_offset_y = 170
 
-# li1 tracks and the rails, plus lines halfway between the tracks in the channel
-# between the rows; lclayout takes two li1 wires on neighbouring tracks as too close,
-# so the extra lines give it a second pair of rows there
+# li1 tracks and the rails, and two lines in the channel between the rows; a poly licon
+# cover in one column and one in the next must lie 0.54 um apart in y, which two track
+# rows 0.34 um apart cannot give
 tracks = [grid_offset_y + routing_grid_pitch_y * j for j in range(8)]
-channel = [1020, 1360, 1700]
-grid_ys = [0] + sorted(tracks + channel) + [unit_cell_height]
+grid_ys = [0] + sorted(tracks + [1020, 1700]) + [unit_cell_height]
 
 power_rail_width = kit_minimum['li.1']
 
@@ -197,17 +215,17 @@ min_area = {
     l_metal2: kit_minimum['m1.6'],
 }
 
-# routing costs: li1 first, poly and met1 only where li1 cannot pass
+# routing costs: li1 first, then poly, and met1 only where neither can pass
 orientation_change_penalty = 100
 weights_horizontal = {
     l_poly: 4,
     l_metal1: 1,
-    l_metal2: 6,
+    l_metal2: 20,
 }
 weights_vertical = {
     l_poly: 4,
     l_metal1: 1,
-    l_metal2: 6,
+    l_metal2: 20,
 }
 via_weights = {
     (l_metal1, l_ndiffusion): 500,
@@ -215,7 +233,7 @@ via_weights = {
     (l_metal1, l_pplus): 1,
     (l_metal1, l_nplus): 1,
     (l_metal1, l_poly): 500,
-    (l_metal1, l_metal2): 2000,
+    (l_metal1, l_metal2): 5000,
 }
 multi_via = {
     (l_metal1, l_poly): 1,

@@ -32,6 +32,7 @@ def test_wrong_kit_minimum_shows_at_value(tmp_path):
 
 @pytest.mark.parametrize('name, message', [
     ('tech_below_kit.py', 'below the kit minimum'),
+    ('tech_short_gate_extension.py', 'poly.8 .* below the kit minimum'),
     ('tech_unlabelled.py', 'has no rule label and is not in unused'),
     ('tech_unknown_rule.py', 'not in kit_minimum'),
     ('tech_no_gds.py', 'has no GDS layer in output_map'),
@@ -96,6 +97,13 @@ def test_listed_miss_must_stay_unflagged():
     case = Case('spacing', 'poly.4', ('poly', 'ndiffusion'), 75, 75)
     assert verdict(case, set(), set()) == ('clean', 'listed miss', [])
     assert verdict(case, set(), {'poly.4'})[2]
+
+
+def test_listed_miss_with_margin():
+    assert 'poly.8' in EXPECTED_MISSES
+    case = Case('extension', 'poly.8', ('poly', 'ndiffusion'), 155, 130)
+    assert verdict(case, set(), set()) == ('clean', 'margin 25, listed miss', [])
+    assert verdict(case, set(), {'poly.8'})[2]
 
 
 # marker assignment

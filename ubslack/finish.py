@@ -5,6 +5,9 @@ from . import template as t
 LI5_END = 80
 LI_SPACE = 170
 LI_WIDTH = 170
+POLY_SPACE = 210
+POLY_DIFF_SPACE = 75
+MET1_SPACE = 140
 
 
 class FinishError(Exception):
@@ -55,10 +58,54 @@ def li5_extension(licon, li1):
         options.append(needed)
     options.sort(key=lambda r: r.area())
     for needed in options:
-        grown = needed + own
-        if (others & grown).is_empty() and others.separation_check(grown, LI_SPACE).is_empty():
+        if (others & needed).is_empty() and others.separation_check(needed, LI_SPACE).is_empty():
             return needed
     raise FinishError(f'no clean li.5 extension for the licon at {b.center()}')
+
+
+def close_notches(region, space, keep_out):
+    # fill the narrow notches inside each polygon that lclayout's own notch filling
+    # leaves, but nothing that would come within the spacing of another shape
+    half = (space + 1) // 2
+    merged = region.merged()
+    filled = db.Region()
+    for polygon in merged.each():
+        own = db.Region(polygon)
+        extra = own.sized(half).sized(-half) - own
+        if extra.is_empty():
+            continue
+        blocked = (merged - own).sized(space) + keep_out
+        filled += extra - blocked
+    return (merged + filled).merged()
+
+
+def npc_cover(poly_licon, diff_licon):
+    # npc over each poly licon; two covers closer than npc.2 become their bounding box,
+    # which must keep licon.4 to every licon on diffusion
+    covers = [p.bbox().enlarged(t.NPC_ENCLOSURE, t.NPC_ENCLOSURE) for p in poly_licon.merged().each()]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(covers)):
+            for j in range(i + 1, len(covers)):
+                a, b = covers[i], covers[j]
+                gap = db.Region(a).separation_check(db.Region(b), t.NPC_SPACE)
+                if gap.is_empty() and not a.overlaps(b) and not a.touches(b):
+                    continue
+                hull = a + b
+                if not db.Region(hull).separation_check(diff_licon, t.LICON_NPC_SPACE).is_empty() \
+                        or not (db.Region(hull) & diff_licon).is_empty():
+                    raise FinishError(f'npc over the poly licons near {hull.center()} would come within licon.4 of a diffusion contact')
+                covers[i] = hull
+                del covers[j]
+                merged = True
+                break
+            if merged:
+                break
+    region = db.Region()
+    for box in covers:
+        region.insert(box)
+    return region.merged()
 
 
 def track_squares(width):
@@ -67,6 +114,19 @@ def track_squares(width):
         for j in range(1, 7):
             y = t.TRACK_Y0 + t.TRACK_PITCH_Y * j
             yield x, y, db.Box(x - half, y - half, x + half, y + half)
+
+
+def connected_li1(seed, li1, mcon, met1, poly_licon, poly):
+    # the li1 of a net that lclayout joined through met1 or poly
+    net = li1.interacting(seed)
+    while True:
+        grown = li1.interacting(mcon.interacting(met1.interacting(mcon.interacting(net))))
+        grown += li1.interacting(poly_licon.interacting(poly.interacting(poly_licon.interacting(net))))
+        grown += net
+        grown.merge()
+        if grown.count() == net.count():
+            return net
+        net = grown
 
 
 def pin_access(net, li1, width):
@@ -92,9 +152,9 @@ def pin_access(net, li1, width):
             for stub in (horizontal, vertical):
                 stub = stub.merged() - net
                 grown = (stub + net).merged()
-                if not (others & grown).is_empty():
+                if not (others & stub).is_empty():
                     continue
-                if not others.separation_check(grown, LI_SPACE).is_empty():
+                if not others.separation_check(stub, LI_SPACE).is_empty():
                     continue
                 if not grown.width_check(LI_WIDTH).is_empty():
                     continue
@@ -115,9 +175,10 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
     boundary = region(cell, source, 'pr_boundary')
     if boundary.is_empty():
         raise FinishError(f'{source_gds} has no abutment box')
-    generated_width = boundary.bbox().width()
-    if generated_width % t.SITE_WIDTH or boundary.bbox().height() != t.ROW_HEIGHT:
-        raise FinishError(f'{source_gds}: abutment box {boundary.bbox()} is off the site grid')
+    abutment = boundary.bbox()
+    generated_width = abutment.width()
+    if abutment.left or abutment.bottom or generated_width % t.SITE_WIDTH or abutment.height() != t.ROW_HEIGHT:
+        raise FinishError(f'{source_gds}: abutment box {abutment} is off the site grid')
 
     # the generated cell sits whole, half a site in from each side edge, which puts
     # its gate columns on the li1 tracks and keeps diffusion 0.315 um from the edges
@@ -168,12 +229,12 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
     psdm = box_region(0, t.PSDM[0], width, t.PSDM[1])
     hvtp = box_region(0, t.HVTP[0], width, t.HVTP[1])
 
-    poly_licon = licon - licon.interacting(diff)
-    low, high = t.NPC
-    if not poly_licon.is_empty():
-        low = min(low, poly_licon.bbox().bottom - t.NPC_ENCLOSURE)
-        high = max(high, poly_licon.bbox().top + t.NPC_ENCLOSURE)
-    npc = box_region(0, low, width, high)
+    npc = npc_cover(licon - licon.interacting(diff), licon.interacting(diff))
+
+    # notches
+    poly = close_notches(poly, POLY_SPACE, diff.sized(POLY_DIFF_SPACE))
+    li1 = close_notches(li1, LI_SPACE, db.Region())
+    met1 = close_notches(met1, MET1_SPACE, db.Region())
 
     outline = box_region(0, 0, width, height)
     for name, shapes in [('diff', diff), ('poly', poly), ('licon1', licon), ('li1', li1),
@@ -189,10 +250,14 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
         if text not in signal_ports or text in placed:
             continue
         point = shift * db.Point(x, y)
-        net = li1.interacting(box_region(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        if net.is_empty():
+        seed = box_region(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+        if li1.interacting(seed).is_empty():
             raise FinishError(f'label {text} is on no li1')
-        points, stub = pin_access(net, li1, width)
+        points, stub = [], db.Region()
+        for piece in connected_li1(seed, li1, mcon, met1.merged(), licon - licon.interacting(diff), poly).each():
+            points, stub = pin_access(db.Region(piece), li1, width)
+            if points:
+                break
         if not points:
             raise FinishError(f'pin {text} reaches no li1 track point')
         if not stub.is_empty():

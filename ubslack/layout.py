@@ -1,5 +1,6 @@
 import argparse
 import os
+import platform
 import resource
 import shutil
 import subprocess
@@ -46,14 +47,21 @@ def run_lclayout(cell, settings, work):
     if committed.exists():
         shutil.copyfile(committed, placement)
 
-    command = [sys.executable, '-c', 'import sys; from lclayout.standalone import main; sys.exit(main())',
+    command = ['setarch', platform.machine(), '--addr-no-randomize', sys.executable, '-m', 'ubslack.lclayout_run',
                '--cell', cell, '--netlist', str(netlist), '--tech', str(TECH),
                '--output-dir', str(work), '--placement-file', str(placement),
                '--placer', settings['placer'], '--signal-router', settings['signal_router'],
                '--place-max-candidates', str(settings['place_max_candidates']),
                '--route-max-iter', str(settings['route_max_iter']),
-               '--log', str(work / 'lclayout.log')]
-    result = subprocess.run(command, cwd=work, preexec_fn=limit_memory(settings['memory_gb']),
+               '--log', str(work / 'lclayout.log'),
+               # lclayout's own comparison names its devices NMOS and PMOS, so it never
+               # matches the kit's model names; signoff's lvs judges the layout instead
+               '--ignore-lvs']
+    # lclayout walks sets of routing nodes whose hashes depend on string hashing and,
+    # through None, on where the interpreter is loaded; fixing both makes the same
+    # source give the same layout on every run
+    environment = dict(os.environ, PYTHONHASHSEED=str(settings['hash_seed']), PYTHONPATH=str(ROOT))
+    result = subprocess.run(command, cwd=work, env=environment, preexec_fn=limit_memory(settings['memory_gb']),
                             capture_output=True, text=True)
     if result.returncode != 0:
         tail = (work / 'lclayout.log').read_text().splitlines()[-5:] if (work / 'lclayout.log').exists() else []

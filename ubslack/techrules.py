@@ -49,6 +49,9 @@ NOTCH_RULES = {
 }
 AREA_RULES = {l_metal1: 'li.6', l_metal2: 'm1.6'}
 
+# kit rule behind lclayout's gate_extension, poly past the diffusion at a gate end
+GATE_EXTENSION = ('poly.8', (l_poly, l_ndiffusion))
+
 NOT_IN_DECK = 'rule not in sky130A_mr.drc'
 EXPECTED_MISSES = {
     'poly.4': NOT_IN_DECK,
@@ -56,6 +59,7 @@ EXPECTED_MISSES = {
     'licon.8a': NOT_IN_DECK,
     'licon.11': NOT_IN_DECK,
     'licon.14': NOT_IN_DECK,
+    'poly.8': NOT_IN_DECK,
     'difftap.8': NOT_IN_DECK,
     'li.5': 'sky130A_mr.drc checks li.5 only as 0.08 on one of two adjacent sides, not a licon outside li1',
 }
@@ -82,7 +86,7 @@ class Case:
 
     @property
     def label(self):
-        joiner = {'spacing': ' to ', 'enclosure': ' around '}.get(self.kind, '')
+        joiner = {'spacing': ' to ', 'enclosure': ' around ', 'extension': ' past '}.get(self.kind, '')
         return f'{self.kind} {self.rule} {joiner.join(self.layers)}'
 
 
@@ -141,6 +145,9 @@ def read_cases(tech):
             if layer not in labels:
                 raise TechRuleError(f'{table_name}[{layer!r}] has no kit rule')
             cases.append(make_case(tech, kind, labels[layer], (layer,), value))
+
+    name, layers = GATE_EXTENSION
+    cases.append(make_case(tech, 'extension', name, layers, tech.gate_extension))
     return cases
 
 
@@ -258,6 +265,25 @@ def draw_spacing(sketch, case, d):
         length = max(WIDE, 4 * w)
         sketch.shape(a, (0, 0, w, length))
         sketch.shape(a, (w + d, 0, 2 * w + d, length))
+    elif pair == {l_via1}:
+        # one li1 and one met1 cover both, as over any mcon row, so that only ct.2 is close
+        size = tech.via_size[l_via1]
+        first = contact_box(tech, l_via1, 0, 0)
+        second = contact_box(tech, l_via1, size + d, 0)
+        sketch.add(l_via1, first)
+        sketch.add(l_via1, second)
+        both = (first[0], first[1], second[2], second[3])
+        sketch.pad(l_metal1, both, sketch.enclosure(l_metal1, l_via1), LI_EXTENSION)
+        met1 = sketch.enclosure(l_metal2, l_via1)
+        sketch.pad(l_metal2, both, met1, met1)
+    elif (a, b) == (l_via1, l_metal2):
+        # the distance runs from the mcon's edge, not from its met1 cover
+        mcon = contact_box(tech, l_via1, 0, 0)
+        sketch.mcon(mcon)
+        w = sketch.width(l_metal2)
+        length = max(WIDE, 4 * w)
+        bottom = (mcon[1] + mcon[3] - length) // 2
+        sketch.shape(l_metal2, (mcon[2] + d, bottom, mcon[2] + d + w, bottom + length))
     elif pair == set(DIFFUSIONS):
         # one nwell covers both, since no legal well edge fits in a difftap.3 gap
         left, right = (0, 0, WIDE, WIDE), (WIDE + d, 0, 2 * WIDE + d, WIDE)
@@ -348,12 +374,23 @@ def draw_area(sketch, case, past):
     sketch.shape(layer, (0, 0, width, length))
 
 
+def draw_extension(sketch, case, e):
+    if case.layers != GATE_EXTENSION[1]:
+        raise TechRuleError(f'no test structure for {case.label}')
+    gate = sketch.tech.gate_length
+    height = WIDE // 2
+    left = (WIDE - gate) // 2
+    sketch.shape(l_ndiffusion, (0, 0, WIDE, height))
+    sketch.add(l_poly, (left, -e, left + gate, height + e))
+
+
 def draw(tech, case, past):
     sketch = Sketch(tech)
     if case.kind == 'area':
         draw_area(sketch, case, past)
     else:
-        drawer = {'width': draw_width, 'spacing': draw_spacing, 'enclosure': draw_enclosure, 'notch': draw_notch}
+        drawer = {'width': draw_width, 'spacing': draw_spacing, 'enclosure': draw_enclosure, 'notch': draw_notch,
+                  'extension': draw_extension}
         drawer[case.kind](sketch, case, case.value - (STEP if past else 0))
     return sketch
 
@@ -463,13 +500,15 @@ def verdict(case, at_rules, past_rules):
     flagged = ' '.join(sorted(past_rules))
     if margin < 0:
         raise TechRuleError(f'{case.label}: {case.value} is below the kit minimum {case.kit}')
-    if margin > 0:
-        past = f'margin {margin}, ' + (f'flagged {flagged}' if past_rules else 'clean')
-    elif case.rule in EXPECTED_MISSES:
+    if case.rule in EXPECTED_MISSES:
         past = 'listed miss'
         if past_rules:
             past = f'flagged {flagged}'
             failures.append(f'{case.label}: listed miss is flagged by {flagged}, take it off the list')
+        if margin > 0:
+            past = f'margin {margin}, {past}'
+    elif margin > 0:
+        past = f'margin {margin}, ' + (f'flagged {flagged}' if past_rules else 'clean')
     elif any(owns(case, rule) for rule in past_rules):
         past = f'flagged {flagged}'
     elif past_rules:
@@ -515,7 +554,7 @@ def check(tech_path, deck=None, build=ROOT / 'build'):
         rows.append((case, at, past))
         failures += problems
 
-    misses = sorted({case.rule for case in cases if case.rule in EXPECTED_MISSES and case.value == case.kit})
+    misses = sorted({case.rule for case in cases if case.rule in EXPECTED_MISSES})
     text = [f'Rule test of {Path(tech_path).name} against {Path(deck).name}',
             'Values in nm, areas in nm2.', '', format_table(rows)]
     if misses:

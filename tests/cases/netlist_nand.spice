@@ -1,0 +1,14 @@
+* a two-input nand with a split device line and a neighbour subcircuit
+.subckt other_cell A Y VGND VNB
+XMO Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt nand_cell A B VGND VNB VPB VPWR Y
+XMN1 Y A n1 VNB sky130_fd_pr__special_nfet_01v8
++ w=0.36 l=0.15
+XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP2 Y
++ B VPWR VPB
++ sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

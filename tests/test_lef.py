@@ -1,0 +1,112 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from test_finish import write_generated
+from ubslack import template as t
+from ubslack.finish import finish
+from ubslack.lef import SITE_LEF, LefError, cell_lef
+
+PORTS = ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y']
+
+
+@pytest.fixture(scope='module')
+def finished(tmp_path_factory):
+    folder = tmp_path_factory.mktemp('lef')
+    source = write_generated(folder / 'generated.gds')
+    finish(source, 'tiny_cell', ['A', 'Y'], folder / 'tiny_cell.gds')
+    return folder / 'tiny_cell.gds'
+
+
+def pins(text):
+    return {name: body for name, body in re.findall(r'^  PIN (\S+)\n(.*?)^  END \1$', text, re.M | re.S)}
+
+
+def obstruction(text):
+    return re.search(r'^  OBS\n(.*?)^  END$', text, re.M | re.S).group(1)
+
+
+def rectangles(body):
+    return {tuple(float(value) for value in match) for match in re.findall(r'RECT (\S+) (\S+) (\S+) (\S+) ;', body)}
+
+
+def test_pins_follow_the_port_order(finished):
+    for order in (PORTS, list(reversed(PORTS))):
+        text = cell_lef(finished, 'tiny_cell', order, ['Y'])
+        assert re.findall(r'^  PIN (\S+)$', text, re.M) == order
+
+
+def test_macro_size(finished):
+    text = cell_lef(finished, 'tiny_cell', PORTS, ['Y'])
+    assert '  SIZE 1.380 BY 2.720 ;' in text
+    assert text.startswith('VERSION 5.7 ;') and text.endswith('END tiny_cell\n\nEND LIBRARY\n')
+
+
+@pytest.mark.parametrize('outputs, directions', [
+    (['Y'], {'A': 'INPUT', 'Y': 'OUTPUT'}),
+    (['A'], {'A': 'OUTPUT', 'Y': 'INPUT'}),
+])
+def test_signal_directions(finished, outputs, directions):
+    found = pins(cell_lef(finished, 'tiny_cell', PORTS, outputs))
+    for name, direction in directions.items():
+        assert f'DIRECTION {direction} ;' in found[name]
+        assert 'USE SIGNAL ;' in found[name]
+        assert 'LAYER li1 ;' in found[name]
+
+
+def test_supply_rails(finished):
+    found = pins(cell_lef(finished, 'tiny_cell', PORTS, ['Y']))
+    for name, use, rail in (('VGND', 'GROUND', (0.0, -0.24, 1.38, 0.24)),
+                            ('VPWR', 'POWER', (0.0, 2.48, 1.38, 2.96))):
+        body = found[name]
+        assert f'USE {use} ;' in body and 'SHAPE ABUTMENT ;' in body
+        assert 'LAYER met1 ;' in body
+        assert rectangles(body) == {rail}
+    assert 'LAYER pwell ;' in found['VNB'] and 'LAYER nwell ;' in found['VPB']
+
+
+def test_signal_li1_is_not_an_obstruction(finished):
+    text = cell_lef(finished, 'tiny_cell', PORTS, ['Y'])
+    found = pins(text)
+    assert rectangles(found['A']) == {(0.605, 0.345, 0.775, 1.275)}
+    assert 'POLYGON 1.000 0.345 ' in found['Y']
+    blocked = obstruction(text)
+    assert 'POLYGON' not in blocked and 'LAYER met1' not in blocked
+    assert rectangles(blocked) == {(0.0, -0.085, 1.38, 0.085), (0.145, 1.42, 0.315, 1.75), (0.0, 2.635, 1.38, 2.805)}
+
+
+def test_pin_without_label(finished):
+    with pytest.raises(LefError, match='pin B has no label'):
+        cell_lef(finished, 'tiny_cell', PORTS + ['B'], ['Y'])
+
+
+def test_label_without_pin_shape(finished, tmp_path):
+    layout = db.Layout()
+    layout.read(str(finished))
+    cell = layout.cell('tiny_cell')
+    cell.shapes(layout.layer(*t.LAYERS['li1_pin'])).clear()
+    path = tmp_path / 'tiny_cell.gds'
+    layout.write(str(path))
+    with pytest.raises(LefError, match='pin A has no li1 pin shape under its label'):
+        cell_lef(path, 'tiny_cell', PORTS, ['Y'])
+
+
+def test_missing_cell_and_boundary(finished, tmp_path):
+    with pytest.raises(LefError, match='has no cell other_cell'):
+        cell_lef(finished, 'other_cell', PORTS, ['Y'])
+    layout = db.Layout()
+    layout.read(str(finished))
+    layout.cell('tiny_cell').shapes(layout.layer(*t.LAYERS['pr_boundary'])).clear()
+    path = tmp_path / 'tiny_cell.gds'
+    layout.write(str(path))
+    with pytest.raises(LefError, match='has no prBoundary'):
+        cell_lef(path, 'tiny_cell', PORTS, ['Y'])
+
+
+def test_double_height_site():
+    site = re.search(r'^SITE (\S+)\n(.*?)^END \1$', SITE_LEF, re.M | re.S)
+    assert site.group(1) == 'ubslack_double'
+    assert '  SIZE 0.460 BY 5.440 ;' in site.group(2)
+    assert '  SYMMETRY X Y ;' in site.group(2)
+    assert '  CLASS CORE ;' in site.group(2)
