@@ -174,7 +174,7 @@ def layer(layout, name):
 
 def write_generated(path, name='tiny_cell', origin=(0, 0), width=920, height=2720, abutment=True,
                     labels=(('A', 460, 800), ('Y', 850, 800)), diff=(250, 350, 1010, 670),
-                    poly_licons=((-85, 1500),)):
+                    poly_licons=((-85, 1500),), extra=()):
     # coordinates are lclayout's, half a site left of the finished cell's
     layout = db.Layout()
     layout.dbu = 0.001
@@ -189,6 +189,8 @@ def write_generated(path, name='tiny_cell', origin=(0, 0), width=920, height=272
     for name_, coordinates in shapes.items():
         for box in coordinates:
             cell.shapes(layer(layout, name_)).insert(db.Box(*box))
+    for name_, box in extra:
+        cell.shapes(layer(layout, name_)).insert(db.Box(*box))
     if abutment:
         x, y = origin
         cell.shapes(layer(layout, 'pr_boundary')).insert(db.Box(x, y, x + width, y + height))

@@ -66,12 +66,15 @@ def li5_extension(licon, li1):
 def close_notches(region, space, keep_out):
     # fill the narrow notches inside each polygon that lclayout's own notch filling
     # leaves, but nothing that would come within the spacing of another shape
-    half = (space + 1) // 2
     merged = region.merged()
     filled = db.Region()
     for polygon in merged.each():
         own = db.Region(polygon)
-        extra = own.sized(half).sized(-half) - own
+        # close at twice the scale, since sides grown by half the spacing would touch
+        # and merge across a notch of exactly the spacing
+        double = own.transformed(db.ICplxTrans(2))
+        closed = double.sized(space - 1).sized(1 - space).transformed(db.ICplxTrans(0.5))
+        extra = closed - own
         if extra.is_empty():
             continue
         blocked = (merged - own).sized(space) + keep_out

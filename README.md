@@ -18,7 +18,7 @@ Today the library holds one cell.
 | ngspice | simulation of benches and models |
 | sky130A | the process kit, under `$PDK_ROOT` |
 | GNU make | the build |
-| Python 3.11 | layout generation and tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
+| Python 3.11 | layout generation with lclayout 0.0.18, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
 | signoff | the project's sign-off command |
 
 Every tool is required, and a stage whose tool is missing fails. CI builds the Python environment in `.venv` with `.ci/run`. Make uses `.venv/bin/python` unless `PYTHON` names another interpreter.
@@ -50,4 +50,4 @@ The library is signed off only when the last line of `signoff run signoff/ubslac
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `benches/` | the ngspice benches |
 | `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/` |
-| `doc/` | the datasheet and the design description |
+| `doc/` | the cell pages, the layout generation (`doc/layout.md`) and the design review table |

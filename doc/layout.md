@@ -1,0 +1,58 @@
+# Layout generation
+
+## Flow
+
+Every cell's layout is generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, and then finished for the sky130_fd_sc_hd row. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`.
+
+1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
+2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
+3. `ubslack.finish` turns lclayout's cell into the library cell and writes `build/gds/CELL.gds`.
+4. `ubslack.lef` writes `build/lef/CELL.lef` from the finished GDS, and `build/lef/ubslack_site.lef` with the double-height site. The committed copies under `lef/` must equal these, which signoff's rebuilt check holds.
+
+The same sources give the same layout on every run. lclayout orders its routing nodes through Python sets, whose order depends on string hashing and, through the hash of None, on where the interpreter is loaded. The driver therefore fixes `PYTHONHASHSEED` from the recipe and runs lclayout with address randomisation turned off (`setarch --addr-no-randomize`, from util-linux).
+
+## Technology file
+
+The technology file maps lclayout's layers onto the kit's. lclayout's metal1 is li1, its via1 is mcon, its metal2 is met1, and all its contacts are licon1. Each width, spacing and enclosure is listed with the kit rule it comes from, in `width_rules`, `spacing_rules` and `enclosure_rules`, and the file's value is the kit minimum unless the entry gives a larger one. `python -m ubslack.techrules` draws each rule at the file's value and 5 nm past it in one layout, runs the kit's sky130A_mr.drc once, and prints the table of results. The test suite runs it.
+
+The template values are those of the hd row.
+
+| item | value |
+|---|---|
+| row height | 2.72 um |
+| gate pitch | 0.46 um |
+| li1 tracks | x = 0.23 + 0.46 k um and y = 0.17 + 0.34 j um in the finished cell |
+| routing lines in y | the tracks, the rails, and 1.02 and 1.70 um in the channel between the rows |
+| routing layers | li1 and poly in both directions, met1 in both directions at a higher cost |
+
+Several values are more conservative than the kit's rule, because lclayout's spacing model needs them.
+
+| entry | value | reason |
+|---|---|---|
+| gate_extension (poly.8) | 0.155 um | lclayout keeps a gate end clear of the nearest source or drain contact by poly.4 plus the contact's diffusion enclosure, which at 0.13 um blocks that contact row |
+| diffusion enclosure of licon (licon.5c) | 0.06 um on every side | lclayout draws enclosures square, and 0.06 um on every side also meets licon.5a |
+| poly enclosure of licon (licon.8a) | 0.08 um on every side | as above, for licon.8 |
+| p-diffusion to poly licon | 0.235 um | Magic holds a poly licon in the psdm band this far from p-diffusion (licon.9 with psdm.5a) |
+| met1 spacing (m1.2) | 0.24 um | lclayout draws the met1 rails 0.17 um wide, and the finisher widens them to 0.48 um |
+| mcon to met1 not drawn by lclayout | 0.355 um | lclayout checks a new mcon only against the rails it drew, so the mcon's met1 cover is kept m1.2 from the widened rail |
+
+lclayout spaces a via only from the wires of other nets, never from another via's cover. Two poly licon covers 0.33 um wide in neighbouring columns, 0.46 um apart, would then break poly.2. `ubslack.lclayout_run` adds that conflict to lclayout's router before it runs, for any two poly licons closer than the cover width plus poly.2 in both x and y. The two channel lines at 1.02 and 1.70 um give such covers in neighbouring columns room to lie 0.54 um apart in y.
+
+lclayout never draws a well tap, because its tap implants are not routing layers. The rows rely on the kit's tapvpwrvgnd_1 columns.
+
+## Finishing
+
+The finisher adds what lclayout does not draw and never moves a device or a wire that lclayout drew.
+
+| step | result |
+|---|---|
+| placement | the generated cell sits whole, 0.23 um in from the left edge of a cell one site wider, which puts its gate columns on the li1 tracks and keeps diffusion 0.315 um from both side edges |
+| rails | met1 0.48 um and li1 0.17 um wide, centred on y = 0 and y = 2.72 um, joined by mcons on the tracks |
+| li.5 | each li1 cover of a licon is lengthened by 0.08 um at both ends of one axis where li1 does not already reach that far, choosing the axis that keeps li.3 to other nets |
+| notches | narrow notches inside a poly, li1 or met1 shape are filled, unless the fill would come near another shape or near diffusion |
+| npc | a box 0.1 um round each poly licon, with boxes closer than npc.2 joined into their bounding box, which must keep licon.4 to every licon on diffusion |
+| wells and implants | the kit's nwell, nsdm, psdm and hvtp bands |
+| markers | areaid.standardc and prBoundary over the cell box |
+| pins | each signal pin is a 0.17 um li1 square on a track point inside the net's li1, with a short li1 stub where the net reaches no track point; VPWR and VGND are the met1 rails; VPB and VNB are labelled on nwell and pwell |
+
+A step that cannot be done cleanly stops the build with the place that failed, and the layout is not written.
