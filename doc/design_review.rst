@@ -30,7 +30,7 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
    * - R4
      - lclayout 0.0.18 crashes in notch filling under KLayout 0.30.12, and its placer was still placing at 11 GB for 44 devices.
      - high
-     - KLayout is pinned at 0.29.12, every cell over about 20 devices has a committed placement file, every run has count and memory limits, and a half too large for the placer is built as two abutted pieces.
+     - KLayout is pinned at 0.29.12, every cell over about 20 devices has a committed placement file, every run has count and memory limits and a fixed hash seed, and a half too large for the placer is built as two abutted pieces.
      - CI, which generates every cell from source with lclayout 0.0.18 under KLayout 0.29.12, with the committed placement file and the count and memory limits.
    * - R5
      - In BDM the circuit flags an edge arriving t after launch once T/2 falls below t + t0, but a model that keeps the D0 offset only as a timing check waits until T/2 falls below t, so every endpoint of the sweep lands 2 to 4 steps off.

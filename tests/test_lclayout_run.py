@@ -1,8 +1,10 @@
 import types
+from pathlib import Path
 
 import lclayout.graphrouter.pathfinder as pathfinder
 import networkx as nx
 import pytest
+from lclayout import tech_util
 from lclayout.layout.layers import l_metal1, l_poly, l_poly_contact, l_via1
 
 from ubslack.lclayout_run import cover_conflicts, install
@@ -77,6 +79,13 @@ def test_other_layers_are_ignored():
 def test_orientation_does_not_matter():
     a, b = node(0, 0, orientation='h'), node(0, 460, orientation='v')
     assert cover_conflicts(graph(a, b), TECH) == {a: {b}, b: {a}}
+
+
+@pytest.mark.parametrize('dx, close', [(REACH - 1, True), (REACH, False)])
+def test_project_technology_reach(dx, close):
+    tech = tech_util.load_tech_file(str(Path(__file__).resolve().parents[1] / 'tech' / 'sky130a_hd.py'))
+    a, b = node(0, 0), node(dx, 0)
+    assert bool(cover_conflicts(graph(a, b), tech)) == close
 
 
 @pytest.mark.parametrize('missing', ['via_size', 'minimum_enclosure', 'min_spacing'])

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from . import template as t
+from .gds import labels, region
 
 SITE_LEF = """VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -36,38 +37,20 @@ def rects(region):
     return lines
 
 
-def layer_region(layout, cell, name):
-    index = layout.find_layer(*t.LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
-def pin_labels(layout, cell, name):
-    index = layout.find_layer(*t.LAYERS[name])
-    found = {}
-    if index is None:
-        return found
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found[shape.text.string] = db.Point(shape.text.x, shape.text.y)
-    return found
-
-
 def cell_lef(gds, cell_name, ports, outputs):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f'{gds} has no cell {cell_name}')
-    boundary = layer_region(layout, cell, 'pr_boundary').bbox()
+    boundary = region(cell, layout, 'pr_boundary').bbox()
     if boundary.empty():
         raise LefError(f'{gds} has no prBoundary')
 
-    li1 = layer_region(layout, cell, 'li1').merged()
-    met1 = layer_region(layout, cell, 'met1').merged()
-    li1_pins = layer_region(layout, cell, 'li1_pin')
-    texts = pin_labels(layout, cell, 'li1_label')
+    li1 = region(cell, layout, 'li1').merged()
+    met1 = region(cell, layout, 'met1').merged()
+    li1_pins = region(cell, layout, 'li1_pin')
+    texts = {text: db.Point(x, y) for text, x, y in labels(cell, layout, 'li1_label')}
 
     out = ['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', '',
            f'MACRO {cell_name}',
