@@ -85,6 +85,10 @@ routing_layers = {
     l_metal2: 'hv',
 }
 
+# li.5 also asks for li1 this far past a licon on one of two adjacent sides, which the
+# finisher draws at both ends of one axis
+licon_li1_end = 80
+
 # each rule entry: layers, kit rule name, and a value where it is not the kit minimum
 spacing_rules = [
     (l_ndiffusion, l_ndiffusion, 'difftap.3'),

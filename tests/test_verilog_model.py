@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_schematic_op import INPUTS, OUTPUTS, TRUTH, read_truth
+from test_schematic_op import OUTPUTS, TRUTH, read_truth
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = 'ub_dlystage_1'

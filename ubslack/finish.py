@@ -3,12 +3,12 @@ import klayout.db as db
 from . import template as t
 from .gds import labels, region
 
-LI5_END = 80
-LI_SPACE = 170
-LI_WIDTH = 170
-POLY_SPACE = 210
-POLY_DIFF_SPACE = 75
-MET1_SPACE = 140
+LI5_END = t.LICON_LI1_END
+LI_SPACE = t.KIT['li.3']
+LI_WIDTH = t.KIT['li.1']
+POLY_SPACE = t.KIT['poly.2']
+POLY_DIFF_SPACE = t.KIT['poly.4']
+MET1_SPACE = t.KIT['m1.2']
 
 
 class FinishError(Exception):

@@ -11,10 +11,10 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import finish, lef
+from .template import TECH
 from .netlist import lclayout_netlist, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
-TECH = ROOT / 'tech' / 'sky130a_hd.py'
 SUPPLIES = {'VGND', 'VNB', 'VPB', 'VPWR'}
 
 

@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 KIT_PREFIX = 'sky130_fd_pr__'

@@ -30,9 +30,6 @@ NWELL_MARGIN = 400
 NPC_MARGIN = 100
 NPC = (95, 20)
 
-# the finisher draws li1 this far past each licon on two opposite sides
-LI_EXTENSION = 80
-
 DIFFUSIONS = (l_ndiffusion, l_pdiffusion)
 PLAIN_LAYERS = (l_ndiffusion, l_pdiffusion, l_poly, l_metal1, l_metal2, l_nwell)
 CONTACT_BASE = {l_ndiff_contact: l_ndiffusion, l_pdiff_contact: l_pdiffusion, l_poly_contact: l_poly}
@@ -232,12 +229,12 @@ class Sketch:
         if layer == l_poly_contact:
             self.add(NPC, grow(box, NPC_MARGIN))
         if li:
-            self.pad(l_metal1, box, self.enclosure(l_metal1, layer), LI_EXTENSION)
+            self.pad(l_metal1, box, self.enclosure(l_metal1, layer), self.tech.licon_li1_end)
 
     def mcon(self, box, li=True, met1=True):
         self.add(l_via1, box)
         if li:
-            self.pad(l_metal1, box, self.enclosure(l_metal1, l_via1), LI_EXTENSION)
+            self.pad(l_metal1, box, self.enclosure(l_metal1, l_via1), self.tech.licon_li1_end)
         if met1:
             met1 = self.enclosure(l_metal2, l_via1)
             self.pad(l_metal2, box, met1, met1)
@@ -273,7 +270,7 @@ def draw_spacing(sketch, case, d):
         sketch.add(l_via1, first)
         sketch.add(l_via1, second)
         both = (first[0], first[1], second[2], second[3])
-        sketch.pad(l_metal1, both, sketch.enclosure(l_metal1, l_via1), LI_EXTENSION)
+        sketch.pad(l_metal1, both, sketch.enclosure(l_metal1, l_via1), sketch.tech.licon_li1_end)
         met1 = sketch.enclosure(l_metal2, l_via1)
         sketch.pad(l_metal2, both, met1, met1)
     elif (a, b) == (l_via1, l_metal2):
@@ -312,7 +309,7 @@ def draw_spacing(sketch, case, d):
         sketch.add(l_poly, (0, -tech.gate_extension, gate, height + tech.gate_extension))
         sketch.shape(diffusion, (-WIDE // 2, 0, licon[2] + enclosure, height))
         sketch.add(layer, licon)
-        sketch.pad(l_metal1, licon, sketch.enclosure(l_metal1, layer), LI_EXTENSION)
+        sketch.pad(l_metal1, licon, sketch.enclosure(l_metal1, layer), sketch.tech.licon_li1_end)
     else:
         raise TechRuleError(f'no test structure for {case.label}')
 
@@ -334,18 +331,18 @@ def draw_enclosure(sketch, case, e):
         sketch.shape(outer, grow(licon, e))
         if inner == l_poly_contact:
             sketch.add(NPC, grow(licon, NPC_MARGIN))
-        sketch.pad(l_metal1, licon, sketch.enclosure(l_metal1, inner), LI_EXTENSION)
+        sketch.pad(l_metal1, licon, sketch.enclosure(l_metal1, inner), sketch.tech.licon_li1_end)
     elif (outer, inner) == (l_nwell, l_pdiffusion):
         diffusion = sketch.shape(l_pdiffusion, (0, 0, WIDE, WIDE), well=False)
         sketch.add(l_nwell, grow(diffusion, e))
     elif outer == l_metal1 and inner in CONTACT_BASE:
         licon = contact_box(tech, inner, 0, 0)
         sketch.contact(inner, licon, li=False)
-        sketch.pad(l_metal1, licon, e, LI_EXTENSION, shift)
+        sketch.pad(l_metal1, licon, e, sketch.tech.licon_li1_end, shift)
     elif (outer, inner) == (l_metal1, l_via1):
         mcon = contact_box(tech, l_via1, 0, 0)
         sketch.mcon(mcon, li=False)
-        sketch.pad(l_metal1, mcon, e, LI_EXTENSION, shift)
+        sketch.pad(l_metal1, mcon, e, sketch.tech.licon_li1_end, shift)
     elif (outer, inner) == (l_metal2, l_via1):
         mcon = contact_box(tech, l_via1, 0, 0)
         sketch.mcon(mcon, met1=False)

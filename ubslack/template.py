@@ -1,3 +1,20 @@
+import importlib.util
+from pathlib import Path
+
+TECH = Path(__file__).resolve().parent.parent / 'tech' / 'sky130a_hd.py'
+
+
+def load_technology(path=TECH):
+    spec = importlib.util.spec_from_file_location('sky130a_hd', path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+technology = load_technology()
+KIT = technology.kit_minimum
+LICON_LI1_END = technology.licon_li1_end
+
 # hd row template, in nm, as measured on the kit's hd cells
 SITE_WIDTH = 460
 ROW_HEIGHT = 2720
@@ -7,8 +24,8 @@ TRACK_PITCH_Y = 340
 
 MET1_RAIL_HALF = 240
 LI1_RAIL_HALF = 85
-MCON = 170
-MCON_SPACE = 190
+MCON = KIT['ct.1']
+MCON_SPACE = KIT['ct.2']
 
 NWELL = (1305, 2910)
 NWELL_OVERHANG = 190
