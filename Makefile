@@ -1,19 +1,18 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/ubslack.toml
 
-liberty_note = liberty: not built yet, ub_dlystage_1 stands on signoff/pending under ubslack:logic, ubslack:liberty and ubslack:arcs
 block_note = block: not built yet, pending as block:flow
 study_note = study: not built yet, pending as study:sweep
 
 # run a stage and print its wall time, keeping the stage's exit code
 timed = start=$$(date +%s); status=0; ( $(1) ) || status=$$?; echo "stage $@: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check layout extract liberty block study signoff test
+.PHONY: all check layout extract liberty comparisons block study signoff test
 .NOTPARALLEL:
 
 all: layout extract liberty block study signoff
 
-check: test all
+check: test layout extract liberty comparisons block study signoff
 
 layout:
 	@$(call timed,$(PYTHON) -m ubslack.layout)
@@ -22,7 +21,11 @@ extract:
 	@$(call timed,signoff extract $(CONFIG))
 
 liberty:
-	@$(call timed,echo "$(liberty_note)")
+	@$(call timed,$(PYTHON) -m ubslack.characterise)
+
+# these compare built figures with hand calculations and plain decks, so they follow the build
+comparisons:
+	@$(call timed,$(PYTHON) -m pytest -q -s tests/built)
 
 block:
 	@$(call timed,echo "$(block_note)")
@@ -35,4 +38,4 @@ signoff:
 
 # pytest exits 5 when it collects no test, which must fail CI as well
 test:
-	@$(call timed,$(PYTHON) -m pytest -q -s tests || { code=$$?; [ $$code -ne 5 ] || echo "test: pytest collected no test"; exit $$code; })
+	@$(call timed,$(PYTHON) -m pytest -q -s tests --ignore=tests/built || { code=$$?; [ $$code -ne 5 ] || echo "test: pytest collected no test"; exit $$code; })

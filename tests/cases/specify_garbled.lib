@@ -1,0 +1,4 @@
+library (garbled) {
+  cell (ub_dlystage_1) {
+    pin (Y) {
+      timing () {
