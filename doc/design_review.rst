@@ -26,7 +26,7 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - About 1,600 TMS simulations a corner, each loading the models in its own ngspice process, take hours on two cores.
      - high
      - The characteriser runs one session per table or bisection, bisects coarse then fine for a fixed count of steps, and keeps raw measurements so that Liberty is rewritten without simulation.
-     - The characterisation stage's wall time printed on a two-core run (not yet built).
+     - The characterisation stage's wall time and session count, printed by ``make liberty`` and measured on two cores (doc/characterisation.md).
    * - R4
      - lclayout 0.0.18 crashes in notch filling under KLayout 0.30.12, and its placer was still placing at 11 GB for 44 devices.
      - high
@@ -61,12 +61,12 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - With all 16 stages on TRIM[15:0], the all-ones pattern never turns the edge, so the delayed clock is constant.
      - medium
      - The last stage has T tied low, TRIM[14:0] gives codes 0 to 15, and the ladder fault sits on a stage below the last.
-     - The design of ub_dlystage_1, which turns the edge whenever T is low. The ladder bench measuring all 16 codes, ladder_codes (not yet built).
+     - The design of ub_dlystage_1, which turns the edge whenever T is low. The ladder bench, which measures all 16 codes at both corners (ladder_codes), and the ladder fault on stage 5, which ladder_codes catches (doc/ladder.md).
    * - R11
      - A code adds one forward and one return NAND of 48 to 60 ps each at tt, so 16 codes span under 2 ns, and the bench did not print the mean_step_ps that the stretch row reads.
      - medium
      - Each ub_dlystage_1 carries a delay element in its forward path, and the ladder bench prints mean_step_ps.
-     - The design of ub_dlystage_1. ladder_step at tt, a stretch row, printed by the ladder bench (not yet built).
+     - The design of ub_dlystage_1. ladder_step at tt, a stretch row, printed by the ladder bench (doc/ladder.md). The measured step is above the design step, and stands in ``signoff/pending`` as bench:ladder_step.
    * - R12
      - At ss the ladder is about twice as slow, so a code near half the period leaves a trimmed phase shorter than the TMS's minimum pulse width.
      - medium

@@ -15,10 +15,10 @@ Today the library holds one cell.
 | Magic | DRC, and extraction for LVS and parasitics |
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck |
-| ngspice | simulation of benches and models |
+| ngspice | characterisation, and simulation of benches and models |
 | sky130A | the process kit, under `$PDK_ROOT` |
 | GNU make | the build |
-| Python 3.11 | layout generation with lclayout 0.0.18, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
+| Python 3.11 | layout generation with lclayout 0.0.18, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
 | signoff | the project's sign-off command |
 
 Every tool is required, and a stage whose tool is missing fails. CI builds the Python environment in `.venv` with `.ci/run`. Make uses `.venv/bin/python` unless `PYTHON` names another interpreter.
@@ -29,10 +29,10 @@ Both commands run from the repository's root.
 
 | command | runs |
 |---|---|
-| `make` | layout, extraction, then `signoff run signoff/ubslack.toml` |
-| `make check` | the tests, then everything that `make` runs |
+| `make` | layout, extraction, characterisation, then `signoff run signoff/ubslack.toml` |
+| `make check` | the tests, then everything that `make` runs, with the comparisons of the characterised figures after the liberty stage |
 
-`make check` is the test command. Each stage also has a target of its own (`layout`, `extract`, `liberty`, `block`, `study`, `signoff`, `test`) and prints its wall time when it ends. Build output goes under `build/`.
+`make check` is the test command. Each stage also has a target of its own (`layout`, `extract`, `liberty`, `comparisons`, `block`, `study`, `signoff`, `test`) and prints its wall time when it ends. Build output goes under `build/`. The characteriser is described in `doc/characterisation.md`.
 
 ## Sign-off
 
@@ -44,10 +44,11 @@ The library is signed off only when the last line of `signoff run signoff/ubslac
 |---|---|
 | `cells/` | the cells' schematics |
 | `tech/` | the layout generator's technology file for sky130A hd rows |
-| `ubslack/` | the Python package that generates and finishes the layouts |
+| `ubslack/` | the Python package that generates and finishes the layouts, characterises the cells and writes Liberty and the Verilog delays |
+| `netlists/` | netlists built from the cells, such as the 16-stage ladder |
 | `lef/` | the committed LEF abstracts |
-| `lib/` | the Liberty models |
+| `lib/` | the Liberty models, one file for each corner |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `benches/` | the ngspice benches |
-| `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/` |
+| `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/`; `tests/built/` holds the comparisons that need the built netlist and Liberty, and `tests/faults/` the patches of the planted faults |
 | `doc/` | the cell pages, the layout generation (`doc/layout.md`) and the design review table |
