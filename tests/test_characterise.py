@@ -75,6 +75,7 @@ def test_loads_run_from_the_smallest_to_the_maximum():
 def test_a_maximum_load_below_the_table_range_fails():
     with pytest.raises(c.CharacterisationError, match='no table range'):
         c.loads_for(c.SMALLEST_LOAD * 4)
+    assert c.loads_for(c.SMALLEST_LOAD * 4.01)[-1] == pytest.approx(c.SMALLEST_LOAD * 4.01)
 
 
 # maximum-load search
@@ -155,14 +156,14 @@ def test_a_garbled_pin_line_fails():
 
 # delay tables
 
-def table_log(arcs, loads, settled=None):
+def table_log(arcs, loads, margin=0.0):
     lines = []
     for a, arc in enumerate(arcs):
         for s, _ in enumerate(arc['states']):
             for i in range(len(c.SLEWS)):
                 for j in range(len(loads[arc['output']])):
                     for rises in (1, 0):
-                        level = settled if settled is not None else (1.8 if rises else 0.0)
+                        level = 1.8 - margin if rises else margin
                         lines.append(f'point {a} {s} {i} {j} {rises} {1e-10 * (1 + s)} 5e-11 {level} -1e-14 0')
     return '\n'.join(lines) + '\n'
 
@@ -192,13 +193,18 @@ def test_an_incomplete_table_fails():
         c.read_tables(cell, CORNER, arcs, loads, maxima, leakage_of(cell), ['\n'.join(log[:-1])])
 
 
-def test_an_output_that_has_not_settled_fails():
+@pytest.mark.parametrize('margin, settled', [(0.035, True), (0.037, False)])
+def test_an_output_must_settle_within_two_percent_of_its_rail(margin, settled):
     cell = stage()
     arcs = cell.arcs()
     loads = {o: c.loads_for(0.059) for o in cell.outputs}
     maxima = {o: 0.059 for o in cell.outputs}
-    with pytest.raises(c.CharacterisationError, match='not settled'):
-        c.read_tables(cell, CORNER, arcs, loads, maxima, leakage_of(cell), [table_log(arcs, loads, settled=0.9)])
+    logs = [table_log(arcs, loads, margin=margin)]
+    if settled:
+        c.read_tables(cell, CORNER, arcs, loads, maxima, leakage_of(cell), logs)
+    else:
+        with pytest.raises(c.CharacterisationError, match='not settled'):
+            c.read_tables(cell, CORNER, arcs, loads, maxima, leakage_of(cell), logs)
 
 
 def test_sessions_split_their_units_evenly():
