@@ -246,6 +246,12 @@ def test_an_unknown_corner_fails(tmp_path):
         c.characterise(['ub_dlystage_1'], ['ff_100C_1v95'], tmp_path, 1)
 
 
+def test_a_missing_extracted_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(c, 'ROOT', tmp_path)
+    with pytest.raises(c.CharacterisationError, match='ub_dlystage_1.spice is missing'):
+        c.characterise(['ub_dlystage_1'], None, tmp_path / 'build', 1)
+
+
 def test_corners_come_from_the_limits():
     found = c.corners()
     assert {name: (k['process'], k['vdd'], k['temp']) for name, k in found.items()} == {
