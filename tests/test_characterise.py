@@ -136,6 +136,13 @@ def test_pins_give_charge_over_swing_and_leakage():
     assert [r['quiet'] for r in at_slew] == [True, False, False, False]
 
 
+def test_an_input_charge_of_the_wrong_sign_fails():
+    cell = stage()
+    log = pins_log(cell).replace('pin 0 0 2 1 -5.4e-15', 'pin 0 0 2 1 5.4e-15', 1)
+    with pytest.raises(c.CharacterisationError, match='not a load'):
+        c.read_pins(cell, CORNER, log)
+
+
 def test_a_missing_pin_run_fails():
     cell = stage()
     with pytest.raises(c.CharacterisationError, match='no input run of RI'):

@@ -271,9 +271,12 @@ def read_pins(cell, corner, log):
         side = list(cell.states([p for p in cell.inputs if p != pin]))[side_index]
         window = SLEWS[slew_index] * RAMP_PER_SLEW + PIN_SETTLE
         static = static_power(leakage, {**side, pin: rising})
+        charge = -record[4] if rising else record[4]
+        if charge <= 0:
+            raise CharacterisationError(f'{cell.name}: input {pin} {"rise" if rising else "fall"} at {when(side)} '
+                                        f'drew a charge of {charge:.3g} C, which is not a load')
         found[(pin, side_index, slew_index, rising)] = {
-            'charge': abs(record[4]),
-            'energy': supply_energy(vdd, window, record[5], record[6], static)}
+            'charge': charge, 'energy': supply_energy(vdd, window, record[5], record[6], static)}
 
     pins = {pin: [] for pin in cell.inputs}
     for pin in cell.inputs:
