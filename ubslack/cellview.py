@@ -94,14 +94,18 @@ def lef_area(path, cell):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
+def recipe(name, root=ROOT):
+    path = root / 'cells' / f'{name}.toml'
+    if not path.exists():
+        raise CellError(f'{path} is missing')
+    with open(path, 'rb') as handle:
+        return tomllib.load(handle)
+
+
 def load(name, root=ROOT):
-    recipe_path = root / 'cells' / f'{name}.toml'
-    if not recipe_path.exists():
-        raise CellError(f'{recipe_path} is missing')
-    with open(recipe_path, 'rb') as handle:
-        recipe = tomllib.load(handle)
-    if 'function' not in recipe:
-        raise CellError(f'{recipe_path} has no [function] table')
+    settings = recipe(name, root)
+    if 'function' not in settings:
+        raise CellError(f'{root / "cells" / f"{name}.toml"} has no [function] table')
     ports, _ = read_subckt(root / 'cells' / f'{name}.spice', name)
     area = lef_area(root / 'lef' / f'{name}.lef', name)
-    return Cell(name, ports, recipe['ports']['outputs'], recipe['function'], area)
+    return Cell(name, ports, settings['ports']['outputs'], settings['function'], area)

@@ -6,28 +6,19 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import finish, lef
+from .cellview import SUPPLIES, CellError, recipe
 from .template import TECH
 from .netlist import lclayout_netlist, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = {'VGND', 'VNB', 'VPB', 'VPWR'}
 
 
 class LayoutError(Exception):
     pass
-
-
-def recipe(cell):
-    path = ROOT / 'cells' / f'{cell}.toml'
-    if not path.exists():
-        raise LayoutError(f'{path} is missing')
-    with open(path, 'rb') as handle:
-        return tomllib.load(handle)
 
 
 def limit_memory(gigabytes):
@@ -116,7 +107,7 @@ def main():
             try:
                 cell, width, seconds = future.result()
                 print(f'{cell}: {width / 1000:.2f} um wide, {seconds:.0f} s')
-            except (LayoutError, finish.FinishError, lef.LefError) as error:
+            except (LayoutError, CellError, finish.FinishError, lef.LefError) as error:
                 print(f'{name}: {error}')
                 failed.append(name)
     if failed:

@@ -10,7 +10,7 @@ from ubslack.netlist import read_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = 'ub_dlystage_1'
-CORNER = {'name': 'tt_025C_1v80', 'process': 'tt', 'vdd': 1.8, 'temp': 25}
+CORNER = characterise.corners()['tt_025C_1v80']
 BUILT_LIBERTY = ROOT / 'build' / 'lib' / 'ubslack__tt_025C_1v80.lib'
 EXTRACTED = ROOT / 'build' / 'extracted' / f'{CELL}.spice'
 EPSILON_0 = 8.854e-12
