@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from test_finish import boxes, read, same, write_generated
-from ubslack.finish import FinishError, POLY_SPACE, close_notches, connected_li1, finish
+from ubslack.finish import FinishError, POLY_SPACE, close_notches, finish
+from ubslack.gds import net_metal
 
 
 # notch closing
@@ -110,7 +111,9 @@ def connected(seed, met1_bridges, poly_bridges, neighbour=True):
         met1 += boxes(NEIGHBOUR_MET1)
         poly += boxes(NEIGHBOUR_POLY)
     x0, y0, _, _ = LI1[seed]
-    found = connected_li1(boxes((x0 + 50, y0 + 50, x0 + 60, y0 + 60)), li1, mcon, met1, poly_licon, poly)
+    layers = {'li1': li1, 'mcon': mcon, 'met1': met1, 'poly_licon': poly_licon, 'poly': poly,
+              'diff_licon': db.Region(), 'terminals': db.Region()}
+    found = net_metal(boxes((x0 + 50, y0 + 50, x0 + 60, y0 + 60)), layers)['li1']
     names = {p for p in pieces if (boxes(LI1[p]) - found).is_empty()}
     assert same(found, boxes(*(LI1[p] for p in names)))
     return names

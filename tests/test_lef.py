@@ -57,12 +57,12 @@ def test_signal_directions(finished, outputs, directions):
 
 def test_supply_rails(finished):
     found = pins(cell_lef(finished, 'tiny_cell', PORTS, ['Y']))
-    for name, use, rail in (('VGND', 'GROUND', (0.0, -0.24, 1.38, 0.24)),
-                            ('VPWR', 'POWER', (0.0, 2.48, 1.38, 2.96))):
+    for name, use, rail, li1 in (('VGND', 'GROUND', (0.0, -0.24, 1.38, 0.24), (0.0, -0.085, 1.38, 0.085)),
+                                 ('VPWR', 'POWER', (0.0, 2.48, 1.38, 2.96), (0.0, 2.635, 1.38, 2.805))):
         body = found[name]
         assert f'USE {use} ;' in body and 'SHAPE ABUTMENT ;' in body
-        assert 'LAYER met1 ;' in body
-        assert rectangles(body) == {rail}
+        assert 'LAYER li1 ;' in body and 'LAYER met1 ;' in body
+        assert rectangles(body) == {rail, li1}
     assert 'LAYER pwell ;' in found['VNB'] and 'LAYER nwell ;' in found['VPB']
 
 
@@ -73,7 +73,28 @@ def test_signal_li1_is_not_an_obstruction(finished):
     assert 'POLYGON 1.000 0.345 ' in found['Y']
     blocked = obstruction(text)
     assert 'POLYGON' not in blocked and 'LAYER met1' not in blocked
-    assert rectangles(blocked) == {(0.0, -0.085, 1.38, 0.085), (0.145, 1.42, 0.315, 1.75), (0.0, 2.635, 1.38, 2.805)}
+    assert rectangles(blocked) == {(0.145, 1.42, 0.315, 1.75)}
+
+
+@pytest.fixture(scope='module')
+def strapped(tmp_path_factory):
+    # A's strip carries an mcon and met1 strap; another net's met1 runs above the poly licon
+    folder = tmp_path_factory.mktemp('strapped')
+    extra = [('mcon', (375, 1105, 545, 1275)), ('met1', (345, 1075, 575, 1700)),
+             ('mcon', (-85, 1500, 85, 1670)), ('met1', (-115, 1470, 115, 2000))]
+    source = write_generated(folder / 'generated.gds', extra=extra)
+    finish(source, 'tiny_cell', ['A', 'Y'], folder / 'tiny_cell.gds')
+    return folder / 'tiny_cell.gds'
+
+
+def test_own_met1_is_part_of_the_pin(strapped):
+    text = cell_lef(strapped, 'tiny_cell', PORTS, ['Y'])
+    found = pins(text)
+    assert re.search(r'LAYER met1 ;\n\s+RECT 0.575 1.075 0.805 1.700 ;', found['A'])
+    assert 'LAYER met1' not in found['Y']
+    blocked = obstruction(text)
+    assert re.search(r'LAYER met1 ;\n\s+RECT 0.115 1.470 0.345 2.000 ;', blocked)
+    assert '0.575 1.075' not in blocked
 
 
 def test_pin_without_label(finished):

@@ -20,3 +20,41 @@ def labels(cell, layout, name):
             text = shape.text
             found.append((text.string, text.x, text.y))
     return found
+
+
+def conductors(li1, mcon, met1, licon, poly, diff):
+    # source and drain pieces are diffusion less the gates, each one node
+    return {
+        'li1': li1.merged(),
+        'mcon': mcon.merged(),
+        'met1': met1.merged(),
+        'poly_licon': (licon - licon.interacting(diff)).merged(),
+        'diff_licon': licon.interacting(diff).merged(),
+        'poly': poly.merged(),
+        'terminals': (diff - poly).merged(),
+    }
+
+
+def cell_conductors(cell, layout):
+    return conductors(*(region(cell, layout, name) for name in ('li1', 'mcon', 'met1', 'licon1', 'poly', 'diff')))
+
+
+def through(via, layer, net):
+    return layer.interacting(via.interacting(net))
+
+
+def net_metal(seed, layers, layer='li1'):
+    # the li1 and met1 of the net whose shape on layer touches seed, joined through mcon, poly and diffusion
+    li1 = layers['li1'].interacting(seed) if layer == 'li1' else db.Region()
+    met1 = layers['met1'].interacting(seed) if layer == 'met1' else db.Region()
+    while True:
+        grown_li1 = li1 + layers['li1'].interacting(layers['mcon'].interacting(met1))
+        grown_li1 += through(layers['poly_licon'], layers['li1'],
+                             through(layers['poly_licon'], layers['poly'], grown_li1))
+        grown_li1 += through(layers['diff_licon'], layers['li1'],
+                             through(layers['diff_licon'], layers['terminals'], grown_li1))
+        grown_li1.merge()
+        grown_met1 = (met1 + layers['met1'].interacting(layers['mcon'].interacting(grown_li1))).merged()
+        if grown_li1.count() == li1.count() and grown_met1.count() == met1.count():
+            return {'li1': li1, 'met1': met1}
+        li1, met1 = grown_li1, grown_met1

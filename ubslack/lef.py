@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import template as t
-from .gds import labels, region
+from .gds import cell_conductors, labels, net_metal, region
 
 SITE_LEF = """VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -37,6 +37,14 @@ def rects(region):
     return lines
 
 
+def port_layers(shapes):
+    lines = []
+    for layer_name in ('li1', 'met1'):
+        if not shapes[layer_name].is_empty():
+            lines += [f'      LAYER {layer_name} ;'] + rects(shapes[layer_name])
+    return lines
+
+
 def cell_lef(gds, cell_name, ports, outputs):
     layout = db.Layout()
     layout.read(str(gds))
@@ -47,8 +55,7 @@ def cell_lef(gds, cell_name, ports, outputs):
     if boundary.empty():
         raise LefError(f'{gds} has no prBoundary')
 
-    li1 = region(cell, layout, 'li1').merged()
-    met1 = region(cell, layout, 'met1').merged()
+    layers = cell_conductors(cell, layout)
     li1_pins = region(cell, layout, 'li1_pin')
     texts = {text: db.Point(x, y) for text, x, y in labels(cell, layout, 'li1_label')}
 
@@ -61,7 +68,8 @@ def cell_lef(gds, cell_name, ports, outputs):
            '  SYMMETRY X Y ;',
            '  SITE unithd ;']
 
-    signal_li1 = db.Region()
+    # each port takes all of its net's li1 and met1, so that only other nets' metal is an obstruction
+    owned = {'li1': db.Region(), 'met1': db.Region()}
     supplies = {
         'VGND': ('met1', 'GROUND'),
         'VPWR': ('met1', 'POWER'),
@@ -73,11 +81,14 @@ def cell_lef(gds, cell_name, ports, outputs):
             layer, use = supplies[name]
             if layer == 'met1':
                 y = 0 if name == 'VGND' else t.ROW_HEIGHT
-                shape = met1.interacting(db.Region(db.Box(0, y - 1, boundary.width(), y + 1)))
-                if shape.is_empty():
+                rail = layers['met1'].interacting(db.Region(db.Box(0, y - 1, boundary.width(), y + 1)))
+                if rail.is_empty():
                     raise LefError(f'{gds}: no met1 rail for {name}')
+                shapes = net_metal(rail, layers, 'met1')
+                owned['li1'] += shapes['li1']
+                owned['met1'] += shapes['met1']
                 out += [f'  PIN {name}', '    DIRECTION INOUT ;', f'    USE {use} ;', '    SHAPE ABUTMENT ;',
-                        '    PORT', '      LAYER met1 ;'] + rects(shape) + ['    END', f'  END {name}']
+                        '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
             else:
                 if layer == 'pwell':
                     box = db.Box(0, -t.LI1_RAIL_HALF, boundary.width(), t.LI1_RAIL_HALF)
@@ -91,22 +102,19 @@ def cell_lef(gds, cell_name, ports, outputs):
             raise LefError(f'{gds}: pin {name} has no label')
         point = texts[name]
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        shape = li1.interacting(probe)
-        if shape.is_empty() or li1_pins.interacting(probe).is_empty():
+        if layers['li1'].interacting(probe).is_empty() or li1_pins.interacting(probe).is_empty():
             raise LefError(f'{gds}: pin {name} has no li1 pin shape under its label')
-        signal_li1 += shape
+        shapes = net_metal(probe, layers)
+        owned['li1'] += shapes['li1']
+        owned['met1'] += shapes['met1']
         direction = 'OUTPUT' if name in outputs else 'INPUT'
         out += [f'  PIN {name}', f'    DIRECTION {direction} ;', '    USE SIGNAL ;',
-                '    PORT', '      LAYER li1 ;'] + rects(shape) + ['    END', f'  END {name}']
+                '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
 
-    rails = met1.interacting(db.Region(db.Box(0, -1, boundary.width(), 1))) + \
-        met1.interacting(db.Region(db.Box(0, t.ROW_HEIGHT - 1, boundary.width(), t.ROW_HEIGHT + 1)))
-    obstruction_li1 = li1 - signal_li1
-    obstruction_met1 = met1 - rails
     out += ['  OBS']
-    if not obstruction_li1.is_empty():
-        out += ['      LAYER li1 ;'] + rects(obstruction_li1)
-    if not obstruction_met1.is_empty():
-        out += ['      LAYER met1 ;'] + rects(obstruction_met1)
+    for layer_name in ('li1', 'met1'):
+        obstruction = layers[layer_name] - owned[layer_name]
+        if not obstruction.is_empty():
+            out += [f'      LAYER {layer_name} ;'] + rects(obstruction)
     out += ['  END', f'END {cell_name}', '', 'END LIBRARY', '']
     return '\n'.join(out)
