@@ -127,6 +127,21 @@ def test_net_on_track_needs_no_stub():
     assert stub.is_empty()
 
 
+@pytest.mark.parametrize('wire, points', [
+    # another net's met1 0.135 um right of the 0.23 um landing, and 0.14 um
+    ((940, 0, 1100, 2720), []),
+    ((945, 0, 1100, 2720), [(690, 510), (690, 850), (690, 1190)]),
+])
+def test_track_points_need_a_clear_met1_landing(wire, points):
+    net = boxes((605, 425, 775, 1275))
+    found, stub = pin_access(net, net.dup(), WIDTH, boxes(wire))
+    if points:
+        assert found == points and stub.is_empty()
+    else:
+        assert found == [(230, 510)]
+        assert same(stub, boxes((145, 425, 605, 595)))
+
+
 def test_net_partly_on_track_needs_a_stub():
     net = boxes((600, 425, 770, 1275))
     # klayout finds no interaction between a region and itself, so li1 is a copy
@@ -182,7 +197,8 @@ def write_generated(path, name='tiny_cell', origin=(0, 0), width=920, height=272
     on_poly = [(x, y, x + 170, y + 170) for x, y in poly_licons]
     shapes = {
         'diff': [diff],
-        'poly': [(x - 80, y - 80, x + 250, y + 250) for x, y in poly_licons],
+        # a gate between the two contacts keeps A and Y on separate nodes of the diffusion
+        'poly': [(x - 80, y - 80, x + 250, y + 250) for x, y in poly_licons] + [(582, 220, 732, 800)],
         'licon1': [(375, 425, 545, 595), (770, 425, 940, 595)] + on_poly,
         'li1': [(375, 425, 545, 1275), (770, 425, 940, 1275)] + on_poly,
     }

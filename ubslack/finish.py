@@ -1,7 +1,8 @@
 import klayout.db as db
 
 from . import template as t
-from .gds import labels, region
+from .access import clear_landings
+from .gds import conductors, labels, net_metal, region
 
 LI5_END = t.LICON_LI1_END
 LI_SPACE = t.KIT['li.3']
@@ -101,30 +102,19 @@ def track_squares(width):
             yield x, y, db.Box(x - half, y - half, x + half, y + half)
 
 
-def connected_li1(seed, li1, mcon, met1, poly_licon, poly):
-    # the li1 of a net that lclayout joined through met1 or poly
-    net = li1.interacting(seed)
-    while True:
-        grown = li1.interacting(mcon.interacting(met1.interacting(mcon.interacting(net))))
-        grown += li1.interacting(poly_licon.interacting(poly.interacting(poly_licon.interacting(net))))
-        grown += net
-        grown.merge()
-        if grown.count() == net.count():
-            return net
-        net = grown
-
-
-def pin_access(net, li1, width):
-    # a pin sits on a li1 track point; where the net's li1 covers none, the shortest
-    # straight li1 stub that keeps li.3 to every other net joins one to it
+def pin_access(net, li1, width, foreign_met1=db.Region()):
+    # a pin sits on a li1 track point where an mcon's met1 landing clears other nets' met1;
+    # where the net's li1 covers no such point, the shortest straight li1 stub that keeps
+    # li.3 to every other net joins one to it
     others = li1 - li1.interacting(net)
-    covered = [(x, y) for x, y, square in track_squares(width) if (db.Region(square) - net).is_empty()]
+    reachable = [(x, y, square) for x, y, square in track_squares(width) if clear_landings(x, y, foreign_met1)]
+    covered = [(x, y) for x, y, square in reachable if (db.Region(square) - net).is_empty()]
     if covered:
         return covered, db.Region()
 
     best = None
     pieces = [polygon.bbox() for polygon in net.decompose_trapezoids_to_region().each()]
-    for x, y, square in track_squares(width):
+    for x, y, square in reachable:
         for piece in pieces:
             horizontal = db.Region(db.Box(min(square.left, piece.left), square.bottom,
                                           max(square.right, piece.right), square.top))
@@ -239,8 +229,11 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
         if li1.interacting(seed).is_empty():
             raise FinishError(f'label {text} is on no li1')
         points, stub = [], db.Region()
-        for piece in connected_li1(seed, li1, mcon, met1.merged(), licon - licon.interacting(diff), poly).each():
-            points, stub = pin_access(db.Region(piece), li1, width)
+        layers = conductors(li1, mcon, met1, licon, poly, diff)
+        shapes = net_metal(seed, layers)
+        foreign_met1 = layers['met1'] - shapes['met1']
+        for piece in shapes['li1'].each():
+            points, stub = pin_access(db.Region(piece), li1, width, foreign_met1)
             if points:
                 break
         if not points:

@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import finish, lef
+from . import access, finish, lef
 from .cellview import SUPPLIES, CellError, recipe
 from .template import TECH
 from .netlist import lclayout_netlist, read_subckt
@@ -84,8 +84,13 @@ def build(cell, build_dir):
 
     lef_dir = build_dir / 'lef'
     lef_dir.mkdir(parents=True, exist_ok=True)
-    (lef_dir / f'{cell}.lef').write_text(lef.cell_lef(final, cell, ports, outputs))
-    return cell, shape['width'], time.monotonic() - start
+    abstract = lef_dir / f'{cell}.lef'
+    abstract.write_text(lef.cell_lef(final, cell, ports, outputs))
+
+    # pin access, on the drawn cell and on what the router reads
+    access.check(access.read_gds(final, cell, ports))
+    found = access.check(access.read_lef(abstract, cell))
+    return cell, shape['width'], time.monotonic() - start, access.summary(found)
 
 
 def main():
@@ -105,9 +110,9 @@ def main():
         futures = {name: pool.submit(build, name, build_dir) for name in cells}
         for name, future in futures.items():
             try:
-                cell, width, seconds = future.result()
-                print(f'{cell}: {width / 1000:.2f} um wide, {seconds:.0f} s')
-            except (LayoutError, CellError, finish.FinishError, lef.LefError) as error:
+                cell, width, seconds, points = future.result()
+                print(f'{cell}: {width / 1000:.2f} um wide, {seconds:.0f} s, access points in R0/MX {points}')
+            except (LayoutError, CellError, finish.FinishError, lef.LefError, access.AccessError) as error:
                 print(f'{name}: {error}')
                 failed.append(name)
     if failed:
