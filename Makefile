@@ -1,30 +1,40 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/ubslack.toml
 
+# the project's environment is built on first use, and again when the pinned packages change
+ifeq ($(PYTHON),.venv/bin/python)
+environment = .venv/installed
+endif
+
 block_note = block: not built yet, pending as block:flow
 study_note = study: not built yet, pending as study:sweep
 
 # run a stage and print its wall time, keeping the stage's exit code
 timed = start=$$(date +%s); status=0; ( $(1) ) || status=$$?; echo "stage $@: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check layout extract liberty comparisons block study signoff test
+.PHONY: all check environment layout extract liberty comparisons block study signoff test
 .NOTPARALLEL:
 
 all: layout extract liberty block study signoff
 
 check: test layout extract liberty comparisons block study signoff
 
-layout:
+environment: $(environment)
+
+.venv/installed: requirements.lock pyproject.toml
+	@$(call timed,bash tools/venv.sh)
+
+layout: $(environment)
 	@$(call timed,$(PYTHON) -m ubslack.layout)
 
 extract:
 	@$(call timed,signoff extract $(CONFIG))
 
-liberty:
+liberty: $(environment)
 	@$(call timed,$(PYTHON) -m ubslack.characterise)
 
 # these compare built figures with hand calculations and plain decks, so they follow the build
-comparisons:
+comparisons: $(environment)
 	@$(call timed,$(PYTHON) -m pytest -q -s tests/built)
 
 block:
@@ -37,5 +47,5 @@ signoff:
 	@$(call timed,echo "pending:" && cat signoff/pending && signoff run $(CONFIG))
 
 # pytest exits 5 when it collects no test, which must fail CI as well
-test:
+test: $(environment)
 	@$(call timed,$(PYTHON) -m pytest -q -s tests --ignore=tests/built || { code=$$?; [ $$code -ne 5 ] || echo "test: pytest collected no test"; exit $$code; })
