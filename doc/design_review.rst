@@ -83,6 +83,46 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - The keeper deck sets a 1 us step limit for the idle, all rule cases go in one layout and one deck run, Icarus runs with -gspecify and -ginterconnect, and the budget totals 45 min.
      - tests/test_tech_rules.py for the rule cases in one layout and one deck run. The keeper bench and the one-path SDF comparison of the sweep study (not yet built). The wall time that CI prints for each stage.
 
+Second round
+------------
+
+The second round of "Design review of the plan" raised R15 to R19, after pin access, the routed clock-path block and the drawn TMS halves entered the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - In BDM after an error, INTA = 1 and INTB = 0 stand until the reset in the CK-high phase ends, so an RN_ERR release just after the closing edge turns the foot on and ERR_N discharges again.
+     - high
+     - The errhold bench releases RN_ERR at the removal limit against the closing edge, measured for each corner on the schematic as the reset time plus a stated margin, until Liberty carries that limit.
+     - errhold at tt_025C_1v80 and ss_100C_1v60 (not yet built, with ub_tms_1's circuit).
+   * - R16
+     - A project test of a cell's Verilog model against its transistors repeats signoff's logic check, and a ``vectors`` list for ub_tms_1 would stop arcs from simulating its constraints.
+     - high
+     - The project keeps no model test of its own. The truth-table test of ub_dlystage_1's model was removed, and whether ub_tms_1 needs ``vectors`` is settled at its characterisation.
+     - signoff's logic, which runs the model and the extracted transistors of ub_dlystage_1 today and of every later cell once its Liberty exists.
+   * - R17
+     - Repair at a fast corner and the short-path constraint of C2 need Liberty that release 1 does not make, and the flow's platform carries only the tt Liberty.
+     - medium to high
+     - The block is timed and repaired at tt_025C_1v80 and ss_100C_1v60, with the kit's ss Liberty taken from the kit. The fast-corner part of C2 moves to the next release's corner set, as block:fdm_hold and block:corners in ``signoff/pending`` say.
+     - The timing reports of the clock-path block at both corners, written by ``make block`` (doc/block.md).
+   * - R18
+     - Ten minutes for all cells at two corners cannot hold ub_tms_2 beside ub_tms_1, at about 9 minutes each on two cores.
+     - medium
+     - The characterisation budget is set again from the session counts and rates measured on ub_tms_1, before ub_tms_2 is characterised, with the total kept under 60 minutes.
+     - The characterisation stage's wall time under ``taskset -c 0,1`` once ub_tms_1 is characterised (not yet built).
+   * - R19
+     - The keeper fault's patch removes INTA's keeper from the schematic only, so once the layout lands the extracted netlist still holds the keeper and the fault is missed or fails to build.
+     - medium
+     - The layout of ub_tms_1 extends the patch to the layout source and rebuilds only ub_tms_1 in the fault's copy.
+     - The keeper fault in signoff's faults, after ub_tms_1 is drawn (not yet built).
+
 Later cases
 -----------
 
