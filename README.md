@@ -21,11 +21,11 @@ Today the library holds one cell.
 | Python 3.11 | layout generation with lclayout 0.0.18, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
 | signoff | the project's sign-off command |
 
-Every tool is required, and a stage whose tool is missing fails. CI builds the Python environment in `.venv` with `.ci/run`. Make uses `.venv/bin/python` unless `PYTHON` names another interpreter.
+Every tool is required, and a stage whose tool is missing fails. Make builds the Python environment in `.venv` from `requirements.lock` on first use, with `tools/venv.sh`, and builds it again when the pinned packages change. Make uses `.venv/bin/python` unless `PYTHON` names another interpreter.
 
 ## Commands
 
-Both commands run from the repository's root.
+Both commands run from the repository's root of a fresh clone, with no other step.
 
 | command | runs |
 |---|---|
@@ -51,4 +51,5 @@ The library is signed off only when the last line of `signoff run signoff/ubslac
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `benches/` | the ngspice benches |
 | `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/`; `tests/built/` holds the comparisons that need the built netlist and Liberty, and `tests/faults/` the patches of the planted faults |
+| `tools/` | the script that builds the Python environment |
 | `doc/` | the cell pages, the layout generation (`doc/layout.md`) and the design review table |

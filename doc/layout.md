@@ -7,7 +7,8 @@ Every cell's layout is generated from its schematic by lclayout 0.0.18, driven b
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
 3. `ubslack.finish` turns lclayout's cell into the library cell and writes `build/gds/CELL.gds`.
-4. `ubslack.lef` writes `build/lef/CELL.lef` from the finished GDS, and `build/lef/ubslack_site.lef` with the double-height site. The committed copies under `lef/` must equal these, which signoff's rebuilt check holds.
+4. `ubslack.lef` writes `build/lef/CELL.lef` from the finished GDS, and `build/lef/ubslack_site.lef` with the double-height site. Each port takes all the li1 and met1 of its net, joined through mcon, poly or diffusion, so that only other nets' metal is an obstruction. The committed copies under `lef/` must equal these, which signoff's rebuilt check holds.
+5. `ubslack.access` counts the access points of every signal pin, on the finished GDS and on the LEF, and the stage refuses a cell that falls short, naming the pin. The rule is given under Pin access below.
 
 The same sources give the same layout on every run. lclayout orders its routing nodes through Python sets, whose order depends on string hashing and, through the hash of None, on where the interpreter is loaded. The driver therefore fixes `PYTHONHASHSEED` from the recipe and runs lclayout with address randomisation turned off (`setarch --addr-no-randomize`, from util-linux).
 
@@ -53,6 +54,17 @@ The finisher adds what lclayout does not draw and never moves a device or a wire
 | npc | a box 0.1 um round each poly licon, with boxes closer than npc.2 joined into their bounding box, which must keep licon.4 to every licon on diffusion |
 | wells and implants | the kit's nwell, nsdm, psdm and hvtp bands |
 | markers | areaid.standardc and prBoundary over the cell box |
-| pins | each signal pin is a 0.17 um li1 square on a track point inside the net's li1, with a short li1 stub where the net reaches no track point; VPWR and VGND are the met1 rails; VPB and VNB are labelled on nwell and pwell |
+| pins | each signal pin is a 0.17 um li1 square on a track point inside the net's li1 where an mcon's met1 landing keeps m1.2 from other nets' met1, with a short li1 stub where the net reaches no such point; VPWR and VGND are the met1 rails; VPB and VNB are labelled on nwell and pwell |
 
 A step that cannot be done cleanly stops the build with the place that failed, and the layout is not written.
+
+## Pin access
+
+A cell is of use only if the detailed router can land on each of its signal pins. An access point is a li1 track point (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j in the cell) where an mcon lies wholly inside the pin's li1 and at least one of its two met1 landings keeps m1.2 from the met1 of every other net, rails included. The landings enclose the mcon by 0.03 um on one axis and 0.06 um on the other (m1.4 and m1.5), so they measure 0.23 by 0.29 um, long in x or long in y. Points are counted in R0 and in MX, the two orientations that a row gives a cell.
+
+| requirement | reason |
+|---|---|
+| every signal pin has at least one access point in each orientation | the router has no other way onto the pin, and stops with DRT-0073 where a pin has none |
+| in each orientation, one access point can be chosen for every pin at once with all their landings m1.2 apart | landings on track points 0.34 um apart in one column come within 0.05 or 0.11 um of each other, so two pins that have only such points cannot both be reached, and the router chooses one point for each pin of an instance together |
+
+`python -m ubslack.access CELL --lef lef/CELL.lef` prints each pin's access points in both orientations.
