@@ -35,6 +35,7 @@ module ladder3 (
     wire fwd2;
     wire fwd3;
 
+    (* keep *)
     ub_dlystage_1 first (
         .A(CK),
         .T(TRIM[0]),
@@ -43,6 +44,7 @@ module ladder3 (
         .RO(CKD)
     );
 
+    (* keep *)
     ub_dlystage_1 middle (
         .A(fwd1),
         .T(TRIM[1]),
@@ -51,6 +53,7 @@ module ladder3 (
         .RO(ret1)
     );
 
+    (* keep *)
     ub_dlystage_1 last (
         .A(fwd2),
         .T(1'b0),

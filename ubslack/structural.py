@@ -171,9 +171,10 @@ def verilog(path, name, root=ROOT):
         lines.append(f'    {direction} {width}{port};')
     lines.append('')
     lines += [f'    wire {net};' for net in wires]
+    # every cell is kept, so that synthesis neither removes nor restructures the netlist
     for label, cell, connections in placed:
         pins = [(pin, net_name(net)) for pin, net in connections.items() if pin not in SUPPLIES]
-        lines += ['', f'    {cell.name} {label} (']
+        lines += ['', '    (* keep *)', f'    {cell.name} {label} (']
         lines += [f'        .{pin}({net}),' for pin, net in pins[:-1]]
         lines += [f'        .{pins[-1][0]}({pins[-1][1]})', '    );']
     lines += ['', 'endmodule', '']
