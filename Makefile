@@ -1,7 +1,8 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/ubslack.toml
 
-block_note = block: not built yet, pending as block:flow
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK = build/block
 study_note = study: not built yet, pending as study:sweep
 
 # run a stage and print its wall time, keeping the stage's exit code
@@ -27,8 +28,11 @@ liberty:
 comparisons:
 	@$(call timed,$(PYTHON) -m pytest -q -s tests/built)
 
+# the previous run is removed first, so that a failing run leaves no routed block behind
 block:
-	@$(call timed,echo "$(block_note)")
+	@$(call timed,rm -rf $(BLOCK_WORK) \
+		&& $(PYTHON) -m ubslack.structural netlists/ub_ladder16.spice ub_ladder16 $(BLOCK_WORK)/src/ub_ladder16.v \
+		&& $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK))
 
 study:
 	@$(call timed,echo "$(study_note)")
