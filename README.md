@@ -19,6 +19,7 @@ Today the library holds one cell.
 | sky130A | the process kit, under `$PDK_ROOT` |
 | GNU make | the build |
 | Python 3.11 | layout generation with lclayout 0.0.18, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
+| OpenROAD-flow-scripts | synthesis, placement and routing of the block ub_mulmon, from `$FLOW_HOME` on platform sky130hd |
 | signoff | the project's sign-off command |
 
 Every tool is required, and a stage whose tool is missing fails. CI builds the Python environment in `.venv` with `.ci/run`. Make uses `.venv/bin/python` unless `PYTHON` names another interpreter.
@@ -29,7 +30,7 @@ Both commands run from the repository's root.
 
 | command | runs |
 |---|---|
-| `make` | layout, extraction, characterisation, then `signoff run signoff/ubslack.toml` |
+| `make` | layout, extraction, characterisation, the block and the study, then `signoff run signoff/ubslack.toml` |
 | `make check` | the tests, then everything that `make` runs, with the comparisons of the characterised figures after the liberty stage |
 
 `make check` is the test command. Each stage also has a target of its own (`layout`, `extract`, `liberty`, `comparisons`, `block`, `study`, `signoff`, `test`) and prints its wall time when it ends. Build output goes under `build/`. The characteriser is described in `doc/characterisation.md`.
@@ -48,6 +49,7 @@ The library is signed off only when the last line of `signoff run signoff/ubslac
 | `netlists/` | netlists built from the cells, such as the 16-stage ladder |
 | `lef/` | the committed LEF abstracts |
 | `lib/` | the Liberty models, one file for each corner |
+| `block/` | the RTL, constraints and flow configuration of the proving block ub_mulmon, described in `doc/block.md` |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `benches/` | the ngspice benches |
 | `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/`; `tests/built/` holds the comparisons that need the built netlist and Liberty, and `tests/faults/` the patches of the planted faults |
