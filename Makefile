@@ -1,12 +1,14 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/ubslack.toml
 
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK = build/block
+
 # the project's environment is built on first use, and again when the pinned packages change
 ifeq ($(PYTHON),.venv/bin/python)
 environment = .venv/installed
 endif
 
-block_note = block: not built yet, pending as block:flow
 study_note = study: not built yet, pending as study:sweep
 
 # run a stage and print its wall time, keeping the stage's exit code
@@ -37,8 +39,11 @@ liberty: $(environment)
 comparisons: $(environment)
 	@$(call timed,$(PYTHON) -m pytest -q -s tests/built)
 
-block:
-	@$(call timed,echo "$(block_note)")
+# the previous run is removed first, so that a failing run leaves no routed block behind
+block: $(environment)
+	@$(call timed,rm -rf $(BLOCK_WORK) \
+		&& $(PYTHON) -m ubslack.structural netlists/ub_ladder16.spice ub_ladder16 $(BLOCK_WORK)/src/ub_ladder16.v \
+		&& $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK))
 
 study:
 	@$(call timed,echo "$(study_note)")
