@@ -114,3 +114,24 @@ def test_missing_or_garbled_gds(tmp_path):
         read_gds(source, 'other_cell', PORTS)
     with pytest.raises(AccessError, match='has no prBoundary'):
         read_gds(source, 'tiny_cell', PORTS)
+
+
+# the cell's own mcons
+
+@pytest.mark.parametrize('via, points', [
+    # another net's mcon 0.185 um left of the track point's mcon, and 0.19 um
+    ('0.250 1.105 0.420 1.275', []),
+    ('0.245 1.105 0.415 1.275', [(690, 1190)]),
+])
+def test_track_point_keeps_ct2_from_the_cells_mcons(tmp_path, via, points):
+    text = (CASES / 'access_one.lef').read_text()
+    path = tmp_path / 'access_one.lef'
+    path.write_text(text.replace('  END\nEND access_one', f'      LAYER mcon ;\n        RECT {via} ;\n  END\nEND access_one'))
+    assert access_points(read_lef(path, 'access_one'), 'A', 'R0') == points
+
+
+def test_pins_own_mcon_on_the_track_point(tmp_path):
+    text = (CASES / 'access_one.lef').read_text()
+    path = tmp_path / 'access_one.lef'
+    path.write_text(text.replace('    END\n  END A', '      LAYER mcon ;\n        RECT 0.605 1.105 0.775 1.275 ;\n    END\n  END A'))
+    assert access_points(read_lef(path, 'access_one'), 'A', 'R0') == [(690, 1190)]

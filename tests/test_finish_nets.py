@@ -174,7 +174,8 @@ def boxed_in_pad(tmp_path, bridge):
 
 def test_pin_on_the_met1_joined_piece(tmp_path):
     result = boxed_in_pad(tmp_path, bridge=True)
-    assert result['pins']['A'] == [(690, 510), (690, 850), (690, 1190)]
+    # the point at 0.85 um lies within ct.2 of the mcon that joins A's strip to the strap
+    assert result['pins']['A'] == [(690, 510), (690, 1190)]
     shapes, texts = read(tmp_path / 'tiny_cell.gds')
     assert texts('li1_label')['A'] == (690, 510)
     assert (boxes((605, 425, 775, 595)) - shapes('li1_pin')).is_empty()

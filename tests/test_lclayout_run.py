@@ -7,13 +7,16 @@ import pytest
 from lclayout import tech_util
 from lclayout.layout.layers import l_metal1, l_poly, l_poly_contact, l_via1
 
-from ubslack.lclayout_run import cover_conflicts, install
+from ubslack.lclayout_run import OFF_TRACK_VIA_COST, cover_conflicts, install, off_track_vias
 
 # covers 330 nm wide, poly.2 apart when their vias are 540 nm apart
 TECH = types.SimpleNamespace(
     via_size={l_poly_contact: 170},
     minimum_enclosure={(l_poly, l_poly_contact): 80},
     min_spacing={(l_poly, l_poly): 210},
+    routing_grid_pitch_x=230,
+    tracks=[170 + 340 * j for j in range(8)],
+    unit_cell_height=2720,
 )
 REACH = 540
 
@@ -135,3 +138,32 @@ def test_install_passes_merged_conflicts(monkeypatch):
     assert conflicts == {a: {b}, b: {a}}
     assert options == {}
     assert len(calls) == 2
+
+
+# mcons off the li1 tracks
+
+def test_off_track_mcons():
+    on_track = [node(0, 170, l_via1), node(460, 2550, l_via1), node(920, 0, l_via1), node(0, 2720, l_via1)]
+    off_track = [node(230, 170, l_via1), node(460, 1020, l_via1), node(690, 1700, l_via1), node(0, 175, l_via1)]
+    others = [node(230, 1020), node(230, 170, l_metal1, 'h')]
+    assert set(off_track_vias(graph(*on_track, *off_track, *others), TECH)) == set(off_track)
+
+
+def test_off_track_mcons_cost_more(monkeypatch):
+    seen = {}
+
+    def route(self, graph, signals, reserved_nodes=None, node_conflict=None, **options):
+        seen.update({(a, b): data['weight'] for a, b, data in graph.edges(data=True)})
+
+    wire = node(230, 170, l_metal1, 'h')
+    on_track, off_track = node(0, 170, l_via1), node(230, 170, l_via1)
+    routing = nx.Graph()
+    routing.add_edge(wire, on_track, weight=10)
+    routing.add_edge(wire, off_track, weight=10)
+    with monkeypatch.context() as patch:
+        patch.setattr(pathfinder.PathFinderGraphRouter, 'route', route)
+        install(TECH)
+        pathfinder.PathFinderGraphRouter(detail_router=None).route(routing, {})
+    weights = {frozenset(edge): weight for edge, weight in seen.items()}
+    assert weights[frozenset((wire, on_track))] == 10
+    assert weights[frozenset((wire, off_track))] == 10 * OFF_TRACK_VIA_COST

@@ -27,7 +27,10 @@ def obstruction(text):
     return re.search(r'^  OBS\n(.*?)^  END$', text, re.M | re.S).group(1)
 
 
-def rectangles(body):
+def rectangles(body, layer=None):
+    if layer is not None:
+        found = re.search(rf'LAYER {layer} ;\n((?:\s+(?:RECT|POLYGON) [^\n]*\n)*)', body)
+        body = found.group(1) if found else ''
     return {tuple(float(value) for value in match) for match in re.findall(r'RECT (\S+) (\S+) (\S+) (\S+) ;', body)}
 
 
@@ -61,8 +64,10 @@ def test_supply_rails(finished):
                                  ('VPWR', 'POWER', (0.0, 2.48, 1.38, 2.96), (0.0, 2.635, 1.38, 2.805))):
         body = found[name]
         assert f'USE {use} ;' in body and 'SHAPE ABUTMENT ;' in body
-        assert 'LAYER li1 ;' in body and 'LAYER met1 ;' in body
-        assert rectangles(body) == {rail, li1}
+        assert rectangles(body, 'met1') == {rail}
+        assert rectangles(body, 'li1') == {li1}
+        vias = {(x, y - 0.085, x + 0.17, y + 0.085) for x in (0.145, 0.605, 1.065) for y in [rail[1] + 0.24]}
+        assert rectangles(body, 'mcon') == {tuple(round(value, 3) for value in via) for via in vias}
     assert 'LAYER pwell ;' in found['VNB'] and 'LAYER nwell ;' in found['VPB']
 
 

@@ -14,7 +14,9 @@ from .gds import cell_conductors, labels, net_metal, region
 LEAST_POINTS = 1
 
 MET1_SPACE = t.KIT['m1.2']
+MCON_SPACE = t.KIT['ct.2']
 MCON_HALF = t.MCON // 2
+METAL = ('li1', 'mcon', 'met1')
 
 # met1 landings of an mcon, with m1.4 on one axis and m1.5 on the other
 LANDINGS = [db.Box(-MCON_HALF - x, -MCON_HALF - y, MCON_HALF + x, MCON_HALF + y)
@@ -94,7 +96,7 @@ def read_lef(path, cell_name):
             size = (um_to_nm(statement[1], where), um_to_nm(statement[3], where))
         elif keyword == 'PIN' and len(statement) == 2:
             stack.append(('PIN', statement[1]))
-            abstract.pins[statement[1]] = {'li1': db.Region(), 'met1': db.Region()}
+            abstract.pins[statement[1]] = {name: db.Region() for name in METAL}
         elif keyword == 'USE' and stack and stack[-1][0] == 'PIN' and statement[1:] == ['SIGNAL']:
             abstract.signals.append(stack[-1][1])
         elif keyword == 'PORT':
@@ -113,7 +115,7 @@ def read_lef(path, cell_name):
             if not stack or stack[-1][0] not in ('PORT', 'OBS') or layer is None:
                 raise AccessError(f'{where}: {keyword} outside a layer of a PORT or OBS')
             polygon = shape(statement, where)
-            if layer in ('li1', 'met1'):
+            if layer in METAL:
                 target.setdefault(layer, db.Region()).insert(polygon)
         elif keyword == 'END':
             if not stack:
@@ -156,7 +158,7 @@ def read_gds(path, cell_name, ports):
     texts = {text: (x, y) for text, x, y in labels(cell, layout, 'li1_label')}
     abstract = Abstract(cell_name, boundary.width(), boundary.height())
     abstract.signals = [name for name in ports if name not in SUPPLIES]
-    owned = {'li1': db.Region(), 'met1': db.Region()}
+    owned = {name: db.Region() for name in METAL}
     for name in abstract.signals:
         if name not in texts:
             raise AccessError(f'{path}: pin {name} has no label')
@@ -164,9 +166,9 @@ def read_gds(path, cell_name, ports):
         abstract.pins[name] = net_metal(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)), layers)
         if abstract.pins[name]['li1'].is_empty():
             raise AccessError(f'{path}: the label of pin {name} is on no li1')
-        owned['li1'] += abstract.pins[name]['li1']
-        owned['met1'] += abstract.pins[name]['met1']
-    abstract.obstructions = {name: layers[name] - owned[name] for name in ('li1', 'met1')}
+        for layer in METAL:
+            owned[layer] += abstract.pins[name][layer]
+    abstract.obstructions = {name: layers[name] - owned[name] for name in METAL}
     return abstract
 
 
@@ -187,20 +189,32 @@ def clear_landings(x, y, foreign):
     return found
 
 
+def clear_of_mcons(x, y, mcons):
+    # an mcon at (x, y) either is one that the cell draws or keeps ct.2 from all of them
+    square = db.Region(db.Box(x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF))
+    near = mcons.interacting(square.sized(MCON_SPACE))
+    if near.count() == 1 and (near ^ square).is_empty():
+        return True
+    return (near & square).is_empty() and near.separation_check(square, MCON_SPACE).is_empty()
+
+
 def landings(abstract, pin, orientation):
     # mcons on the li1 track points inside the pin, each with the met1 landings that keep clear of other nets
     own = oriented(abstract.pins[pin]['li1'].merged(), orientation, abstract.height)
     foreign = abstract.obstructions.get('met1', db.Region()).dup()
+    mcons = abstract.obstructions.get('mcon', db.Region()).dup()
     for name, shapes in abstract.pins.items():
+        mcons += shapes['mcon']
         if name != pin:
             foreign += shapes['met1']
     foreign = oriented(foreign.merged(), orientation, abstract.height)
+    mcons = oriented(mcons.merged(), orientation, abstract.height)
 
     found = []
     for x in range(t.TRACK_X0, abstract.width, t.SITE_WIDTH):
         for y in range(t.TRACK_Y0, abstract.height, t.TRACK_PITCH_Y):
             mcon = db.Region(db.Box(x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF))
-            if (mcon - own).is_empty():
+            if (mcon - own).is_empty() and clear_of_mcons(x, y, mcons):
                 found += [((x, y), cover) for cover in clear_landings(x, y, foreign)]
     return found
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import template as t
-from .access import clear_landings
+from .access import clear_landings, clear_of_mcons
 from .gds import conductors, labels, net_metal, region
 
 LI5_END = t.LICON_LI1_END
@@ -102,12 +102,13 @@ def track_squares(width):
             yield x, y, db.Box(x - half, y - half, x + half, y + half)
 
 
-def pin_access(net, li1, width, foreign_met1=db.Region()):
-    # a pin sits on a li1 track point where an mcon's met1 landing clears other nets' met1;
-    # where the net's li1 covers no such point, the shortest straight li1 stub that keeps
-    # li.3 to every other net joins one to it
+def pin_access(net, li1, width, foreign_met1=db.Region(), mcons=db.Region()):
+    # a pin sits on a li1 track point where an mcon keeps ct.2 from the cell's mcons and its
+    # met1 landing clears other nets' met1; where the net's li1 covers no such point, the
+    # shortest straight li1 stub that keeps li.3 to every other net joins one to it
     others = li1 - li1.interacting(net)
-    reachable = [(x, y, square) for x, y, square in track_squares(width) if clear_landings(x, y, foreign_met1)]
+    reachable = [(x, y, square) for x, y, square in track_squares(width)
+                 if clear_of_mcons(x, y, mcons) and clear_landings(x, y, foreign_met1)]
     covered = [(x, y) for x, y, square in reachable if (db.Region(square) - net).is_empty()]
     if covered:
         return covered, db.Region()
@@ -233,7 +234,7 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
         shapes = net_metal(seed, layers)
         foreign_met1 = layers['met1'] - shapes['met1']
         for piece in shapes['li1'].each():
-            points, stub = pin_access(db.Region(piece), li1, width, foreign_met1)
+            points, stub = pin_access(db.Region(piece), li1, width, foreign_met1, layers['mcon'])
             if points:
                 break
         if not points:

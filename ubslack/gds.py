@@ -44,7 +44,7 @@ def through(via, layer, net):
 
 
 def net_metal(seed, layers, layer='li1'):
-    # the li1 and met1 of the net whose shape on layer touches seed, joined through mcon, poly and diffusion
+    # the li1, mcon and met1 of the net whose shape on layer touches seed, joined through mcon, poly and diffusion
     li1 = layers['li1'].interacting(seed) if layer == 'li1' else db.Region()
     met1 = layers['met1'].interacting(seed) if layer == 'met1' else db.Region()
     while True:
@@ -56,5 +56,5 @@ def net_metal(seed, layers, layer='li1'):
         grown_li1.merge()
         grown_met1 = (met1 + layers['met1'].interacting(layers['mcon'].interacting(grown_li1))).merged()
         if grown_li1.count() == li1.count() and grown_met1.count() == met1.count():
-            return {'li1': li1, 'met1': met1}
+            return {'li1': li1, 'mcon': layers['mcon'].interacting(li1), 'met1': met1}
         li1, met1 = grown_li1, grown_met1

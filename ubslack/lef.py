@@ -17,6 +17,11 @@ END LIBRARY
 """
 
 
+# the layers that a port or an obstruction lists, with the contacts between them so that
+# a router keeps its own mcons clear of the cell's
+METAL = ('li1', 'mcon', 'met1')
+
+
 class LefError(Exception):
     pass
 
@@ -39,7 +44,7 @@ def rects(region):
 
 def port_layers(shapes):
     lines = []
-    for layer_name in ('li1', 'met1'):
+    for layer_name in METAL:
         if not shapes[layer_name].is_empty():
             lines += [f'      LAYER {layer_name} ;'] + rects(shapes[layer_name])
     return lines
@@ -69,7 +74,7 @@ def cell_lef(gds, cell_name, ports, outputs):
            '  SITE unithd ;']
 
     # each port takes all of its net's li1 and met1, so that only other nets' metal is an obstruction
-    owned = {'li1': db.Region(), 'met1': db.Region()}
+    owned = {name: db.Region() for name in METAL}
     supplies = {
         'VGND': ('met1', 'GROUND'),
         'VPWR': ('met1', 'POWER'),
@@ -85,8 +90,8 @@ def cell_lef(gds, cell_name, ports, outputs):
                 if rail.is_empty():
                     raise LefError(f'{gds}: no met1 rail for {name}')
                 shapes = net_metal(rail, layers, 'met1')
-                owned['li1'] += shapes['li1']
-                owned['met1'] += shapes['met1']
+                for layer_name in METAL:
+                    owned[layer_name] += shapes[layer_name]
                 out += [f'  PIN {name}', '    DIRECTION INOUT ;', f'    USE {use} ;', '    SHAPE ABUTMENT ;',
                         '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
             else:
@@ -105,14 +110,14 @@ def cell_lef(gds, cell_name, ports, outputs):
         if layers['li1'].interacting(probe).is_empty() or li1_pins.interacting(probe).is_empty():
             raise LefError(f'{gds}: pin {name} has no li1 pin shape under its label')
         shapes = net_metal(probe, layers)
-        owned['li1'] += shapes['li1']
-        owned['met1'] += shapes['met1']
+        for layer_name in METAL:
+            owned[layer_name] += shapes[layer_name]
         direction = 'OUTPUT' if name in outputs else 'INPUT'
         out += [f'  PIN {name}', f'    DIRECTION {direction} ;', '    USE SIGNAL ;',
                 '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
 
     out += ['  OBS']
-    for layer_name in ('li1', 'met1'):
+    for layer_name in METAL:
         obstruction = layers[layer_name] - owned[layer_name]
         if not obstruction.is_empty():
             out += [f'      LAYER {layer_name} ;'] + rects(obstruction)

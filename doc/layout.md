@@ -7,7 +7,7 @@ Every cell's layout is generated from its schematic by lclayout 0.0.18, driven b
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
 3. `ubslack.finish` turns lclayout's cell into the library cell and writes `build/gds/CELL.gds`.
-4. `ubslack.lef` writes `build/lef/CELL.lef` from the finished GDS, and `build/lef/ubslack_site.lef` with the double-height site. Each port takes all the li1 and met1 of its net, joined through mcon, poly or diffusion, so that only other nets' metal is an obstruction. The committed copies under `lef/` must equal these, which signoff's rebuilt check holds.
+4. `ubslack.lef` writes `build/lef/CELL.lef` from the finished GDS, and `build/lef/ubslack_site.lef` with the double-height site. Each port takes all the li1, mcon and met1 of its net, joined through mcon, poly or diffusion, so that only other nets' metal is an obstruction. The mcons are listed so that a block's router keeps its own mcons ct.2 from the cell's. The committed copies under `lef/` must equal these, which signoff's rebuilt check holds.
 5. `ubslack.access` counts the access points of every signal pin, on the finished GDS and on the LEF, and the stage refuses a cell that falls short, naming the pin. The rule is given under Pin access below.
 
 The same sources give the same layout on every run. lclayout orders its routing nodes through Python sets, whose order depends on string hashing and, through the hash of None, on where the interpreter is loaded. The driver therefore fixes `PYTHONHASHSEED` from the recipe and runs lclayout with address randomisation turned off (`setarch --addr-no-randomize`, from util-linux).
@@ -37,6 +37,8 @@ Several values are more conservative than the kit's rule, because lclayout's spa
 | met1 spacing (m1.2) | 0.24 um | lclayout draws the met1 rails 0.17 um wide, and the finisher widens them to 0.48 um |
 | mcon to met1 not drawn by lclayout | 0.355 um | lclayout checks a new mcon only against the rails it drew, so the mcon's met1 cover is kept m1.2 from the widened rail |
 
+lclayout may place an mcon anywhere on its routing grid, whose x pitch is half the track pitch and whose y lines include the two channel lines. Such an mcon lies within ct.2 of the track points beside it, where a block's router lands its own mcon on a pin, so `ubslack.lclayout_run` makes an mcon off the li1 tracks cost four times as much.
+
 lclayout spaces a via only from the wires of other nets, never from another via's cover. Two poly licon covers 0.33 um wide in neighbouring columns, 0.46 um apart, would then break poly.2. `ubslack.lclayout_run` adds that conflict to lclayout's router before it runs, for any two poly licons closer than the cover width plus poly.2 in both x and y. The two channel lines at 1.02 and 1.70 um give such covers in neighbouring columns room to lie 0.54 um apart in y.
 
 lclayout never draws a well tap, because its tap implants are not routing layers. The rows rely on the kit's tapvpwrvgnd_1 columns.
@@ -60,7 +62,7 @@ A step that cannot be done cleanly stops the build with the place that failed, a
 
 ## Pin access
 
-A cell is of use only if the detailed router can land on each of its signal pins. An access point is a li1 track point (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j in the cell) where an mcon lies wholly inside the pin's li1 and at least one of its two met1 landings keeps m1.2 from the met1 of every other net, rails included. The landings enclose the mcon by 0.03 um on one axis and 0.06 um on the other (m1.4 and m1.5), so they measure 0.23 by 0.29 um, long in x or long in y. Points are counted in R0 and in MX, the two orientations that a row gives a cell.
+A cell is of use only if the detailed router can land on each of its signal pins. An access point is a li1 track point (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j in the cell) where an mcon lies wholly inside the pin's li1, keeps ct.2 from every mcon that the cell draws or is one of them, and has at least one of its two met1 landings m1.2 from the met1 of every other net, rails included. The landings enclose the mcon by 0.03 um on one axis and 0.06 um on the other (m1.4 and m1.5), so they measure 0.23 by 0.29 um, long in x or long in y. Points are counted in R0 and in MX, the two orientations that a row gives a cell.
 
 | requirement | reason |
 |---|---|
