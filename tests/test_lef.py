@@ -6,7 +6,7 @@ import pytest
 from test_finish import write_generated
 from ubslack import template as t
 from ubslack.finish import finish
-from ubslack.lef import SITE_LEF, LefError, cell_lef
+from ubslack.lef import SITE_LEF, LefError, cell_lef, rects
 
 PORTS = ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y']
 
@@ -136,3 +136,14 @@ def test_double_height_site():
     assert '  SIZE 0.460 BY 5.440 ;' in site.group(2)
     assert '  SYMMETRY X Y ;' in site.group(2)
     assert '  CLASS CORE ;' in site.group(2)
+
+
+def test_shape_with_a_hole_is_written_in_pieces():
+    ring = db.Region(db.Box(0, 0, 1000, 1000)) - db.Region(db.Box(300, 300, 700, 700))
+    lines = rects(ring)
+    assert all('RECT' in line for line in lines)
+    written = db.Region()
+    for line in lines:
+        x0, y0, x1, y1 = (round(float(value) * 1000) for value in line.split()[1:5])
+        written.insert(db.Box(x0, y0, x1, y1))
+    assert (written ^ ring).is_empty()

@@ -31,8 +31,12 @@ def um(value):
 
 
 def rects(region):
-    lines = []
+    # a LEF polygon has no holes, so a shape with holes is written as the pieces of its decomposition
+    pieces = db.Region()
     for polygon in region.merged().each():
+        pieces += db.Region(polygon).decompose_trapezoids_to_region() if polygon.holes() else db.Region(polygon)
+    lines = []
+    for polygon in pieces.each():
         if polygon.is_box():
             b = polygon.bbox()
             lines.append(f'        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;')
