@@ -65,8 +65,8 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
    * - R11
      - A code adds one forward and one return NAND of 48 to 60 ps each at tt, so 16 codes span under 2 ns, and the bench did not print the mean_step_ps that the stretch row reads.
      - medium
-     - Each ub_dlystage_1 carries a delay element in its forward path, and the ladder bench prints mean_step_ps.
-     - The design of ub_dlystage_1. ladder_step at tt, a stretch row, printed by the ladder bench (doc/ladder.md). The measured step is above the design step, and stands in ``signoff/pending`` as bench:ladder_step.
+     - The forward NAND of each ub_dlystage_1 has its A input stacked two high, which makes it the delay element of the forward path, and the ladder bench prints mean_step_ps.
+     - The design of ub_dlystage_1. ladder_step at tt, a stretch row, printed by the ladder bench and met at 249.9 ps on the extracted cell (doc/ladder.md).
    * - R12
      - At ss the ladder is about twice as slow, so a code near half the period leaves a trimmed phase shorter than the TMS's minimum pulse width.
      - medium

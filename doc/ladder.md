@@ -19,34 +19,34 @@ Y of each stage drives A of the next, and RO of each stage drives RI of the one 
 
 ## Results
 
-The delays are from `signoff run signoff/ubslack.toml` (signoff 1.6c) on the sources of commit b21bae1, read from the bench's logs under `build/signoff/ubslack/spec/ladder/`.
+The delays are from `signoff run signoff/ubslack.toml` (signoff 1.6c) on the sources of commit 8224713, read from the bench's logs under `build/signoff/ubslack/spec/ladder/`.
 
 | code | tt_025C_1v80 (ns) | ss_100C_1v60 (ns) |
 |---|---|---|
-| 0 | 0.195 | 0.325 |
-| 1 | 0.652 | 1.187 |
-| 2 | 1.052 | 1.940 |
-| 3 | 1.507 | 2.799 |
-| 4 | 1.907 | 3.552 |
-| 5 | 2.362 | 4.411 |
-| 6 | 2.762 | 5.164 |
-| 7 | 3.217 | 6.023 |
-| 8 | 3.617 | 6.776 |
-| 9 | 4.072 | 7.635 |
-| 10 | 4.472 | 8.388 |
-| 11 | 4.927 | 9.246 |
-| 12 | 5.327 | 10.000 |
-| 13 | 5.782 | 10.858 |
-| 14 | 6.182 | 11.612 |
-| 15 | 6.635 | 12.467 |
+| 0 | 0.193 | 0.321 |
+| 1 | 0.424 | 0.756 |
+| 2 | 0.674 | 1.152 |
+| 3 | 0.926 | 1.615 |
+| 4 | 1.177 | 2.011 |
+| 5 | 1.429 | 2.474 |
+| 6 | 1.680 | 2.870 |
+| 7 | 1.932 | 3.333 |
+| 8 | 2.183 | 3.729 |
+| 9 | 2.435 | 4.193 |
+| 10 | 2.686 | 4.589 |
+| 11 | 2.938 | 5.052 |
+| 12 | 3.189 | 5.448 |
+| 13 | 3.440 | 5.911 |
+| 14 | 3.691 | 6.307 |
+| 15 | 3.942 | 6.767 |
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | row |
 |---|---|---|---|
 | codes | 16 | 16 | ladder_codes, at least 16, met |
-| min_step_ps | 400.0 | 753.2 | ladder_rise, at least 1 ps, met |
-| mean_step_ps | 429.3 | 809.5 | ladder_step, 200 to 300 ps at tt, a stretch row, not met |
+| min_step_ps | 230.5 | 395.8 | ladder_rise, at least 1 ps, met |
+| mean_step_ps | 249.9 | 429.8 | ladder_step, 200 to 300 ps at tt, a stretch row, met |
 
-The step alternates between about 455 ps and 400 ps at tt. A step up from an even code adds a stage whose A rises and whose Y falls, which is the slower forward edge, and a step up from an odd code adds a stage whose Y rises. The mean step is above the design step of 0.25 ns, so the 16 codes span 6.6 ns at tt and 12.5 ns at ss. This stands in `signoff/pending` as bench:ladder_step until the delay element is resized.
+The steps from even and from odd codes average 249 and 251 ps at tt, so the rising and the falling forward edge are balanced there. At ss they alternate between about 459 and 396 ps. A step up from an even code adds a stage whose A rises and whose Y falls, and a step up from an odd code adds a stage whose Y rises. The 16 codes span 0.19 to 3.94 ns at tt and 0.32 to 6.77 ns at ss, inside the 10 ns half period of a 20 ns clock at both corners.
 
 ![Delay from CK to CKD against the trim code at both corners](ladder_delay.svg)
 
