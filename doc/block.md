@@ -69,7 +69,7 @@ signoff's routed check reads `6_final.odb` and `6_final.gds` from `build/block/r
 
 ## Results
 
-The figures are from `taskset -c 0,1 make block` on commit 601b4b0, after clock tree synthesis, with placement parasitics. The run stopped at pin access before global routing.
+The figures are from `taskset -c 0,1 make block` on the sources of commit 8224713. The slacks are OpenSTA's on `6_final.odb` with the parasitics of `6_final.spef`, at each corner.
 
 | cell | count |
 |---|---|
@@ -78,31 +78,17 @@ The figures are from `taskset -c 0,1 make block` on commit 601b4b0, after clock 
 | sky130_fd_sc_hd__mux2_1 | 1 |
 | sky130_fd_sc_hd__conb_1 | 2 |
 | sky130_fd_sc_hd__buf_1, port buffers | 16 |
-| sky130_fd_sc_hd__clkbuf_4, clock tree | 7 |
-| sky130_fd_sc_hd__clkbuf_1, clock tree balancing loads | 2 |
+| sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkbuf_1 and sky130_fd_sc_hd__clkinv_1, clock tree | 9 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 27 |
 
 | figure | value |
 |---|---|
 | core area | 1,881.8 um² |
-| utilisation after synthesis | 35.0% |
-| utilisation after clock tree synthesis | 43.2%, 813 um² |
-| worst setup slack, tt / ss | 16.22 ns / 16.32 ns |
-| worst hold slack, tt / ss | 3.69 ns / 3.45 ns |
+| utilisation after routing | 37.9%, 713 um² |
+| detailed routing | no DRT-0073, 0 violations after the third iteration |
+| worst setup slack, tt / ss | 16.21 ns / 16.30 ns |
+| worst hold slack, tt / ss | 3.70 ns / 3.47 ns |
 
-Both worst paths run from a TRIM input into its register. Clock tree synthesis gave the registers a tree of their own, and put two clkbuf_4 stages between CK and each of the ladder's first stage and the mux's A1.
+The worst setup and hold paths run from TRIM inputs into their registers. The clock reaches the registers later at ss, which leaves more setup slack there than at tt. Clock tree synthesis gave the registers a tree of their own, and put clkbuf_4 stages between CK and each of the ladder's first stage and the mux's A1.
 
-| step | wall time on 2 cores |
-|---|---|
-| synthesis | 6 s |
-| floorplan, taps and power grid | 8 s |
-| placement | 12 s |
-| clock tree synthesis | 9 s |
-| pin access, stopped | 4 s |
-| whole stage | 81 s |
-
-The whole stage took 83 s on 3 cores, with the same databases.
-
-## Status
-
-The block is not routed. Pin access stops global routing with `[ERROR DRT-0073] No access point for ladder.stage0/A (ub_dlystage_1)`, since A, Y and RI of ub_dlystage_1 have no access point in the cell's current LEF. The stage therefore fails, no `6_final.odb` or `6_final.gds` exists, and signoff's routed check stays open (`ubslack:routed:run` in `signoff/pending`). Detailed routing, the final report and the GDS merge have not run on this block, so their time against the 8 minute budget is not known. The slacks above are not routed figures.
+The whole stage took 120 s on two cores, of which the flow's steps took 47 s, with 6 s in detailed routing. signoff's routed check passes on this block, with the ub_dlystage_1 of the same commit.
