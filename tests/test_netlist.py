@@ -72,5 +72,5 @@ def test_garbled_schematic(cell, message):
 
 
 def test_missing_schematic_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(NetlistError, match='absent.spice is missing'):
         lclayout_netlist(tmp_path / 'absent.spice', 'nand_cell')

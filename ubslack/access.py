@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import template as t
 from .cellview import SUPPLIES
-from .gds import cell_conductors, labels, net_metal, region
+from .gds import CellReadError, cell_conductors, labels, net_metal, open_cell
 
 # a pin needs this many legal access points in each row orientation
 LEAST_POINTS = 1
@@ -139,20 +139,10 @@ def read_lef(path, cell_name):
 
 
 def read_gds(path, cell_name, ports):
-    path = Path(path)
-    if not path.is_file():
-        raise AccessError(f'{path}: no such GDS file')
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AccessError(f'{path}: cannot be read ({error})') from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise AccessError(f'{path} has no cell {cell_name}')
-    boundary = region(cell, layout, 'pr_boundary').bbox()
-    if boundary.empty():
-        raise AccessError(f'{path} has no prBoundary')
+        layout, cell, boundary = open_cell(path, cell_name)
+    except CellReadError as error:
+        raise AccessError(str(error)) from None
 
     layers = cell_conductors(cell, layout)
     texts = {text: (x, y) for text, x, y in labels(cell, layout, 'li1_label')}

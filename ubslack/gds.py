@@ -1,6 +1,31 @@
+from pathlib import Path
+
 import klayout.db as db
 
 from . import template as t
+
+
+class CellReadError(Exception):
+    pass
+
+
+def open_cell(path, cell_name):
+    # the layout, the cell and its prBoundary box
+    path = Path(path)
+    if not path.is_file():
+        raise CellReadError(f'{path}: no such GDS file')
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CellReadError(f'{path}: cannot be read ({error})') from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CellReadError(f'{path} has no cell {cell_name}')
+    boundary = region(cell, layout, 'pr_boundary').bbox()
+    if boundary.empty():
+        raise CellReadError(f'{path} has no prBoundary')
+    return layout, cell, boundary
 
 
 def region(cell, layout, name):

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import access, finish, lef
 from .cellview import SUPPLIES, CellError, recipe
 from .template import TECH
-from .netlist import lclayout_netlist, read_subckt
+from .netlist import NetlistError, lclayout_netlist, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -112,7 +112,7 @@ def main():
             try:
                 cell, width, seconds, points = future.result()
                 print(f'{cell}: {width / 1000:.2f} um wide, {seconds:.0f} s, access points in R0/MX {points}')
-            except (LayoutError, CellError, finish.FinishError, lef.LefError, access.AccessError) as error:
+            except (LayoutError, CellError, NetlistError, finish.FinishError, lef.LefError, access.AccessError) as error:
                 print(f'{name}: {error}')
                 failed.append(name)
     if failed:

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import template as t
-from .gds import cell_conductors, labels, net_metal, region
+from .gds import CellReadError, cell_conductors, labels, net_metal, open_cell, region
 
 SITE_LEF = """VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -55,14 +55,10 @@ def port_layers(shapes):
 
 
 def cell_lef(gds, cell_name, ports, outputs):
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f'{gds} has no cell {cell_name}')
-    boundary = region(cell, layout, 'pr_boundary').bbox()
-    if boundary.empty():
-        raise LefError(f'{gds} has no prBoundary')
+    try:
+        layout, cell, boundary = open_cell(gds, cell_name)
+    except CellReadError as error:
+        raise LefError(str(error)) from None
 
     layers = cell_conductors(cell, layout)
     li1_pins = region(cell, layout, 'li1_pin')

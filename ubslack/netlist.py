@@ -16,8 +16,15 @@ class NetlistError(Exception):
     pass
 
 
-def read_subckt(path, cell):
-    text = Path(path).read_text()
+def spice_lines(path):
+    # the netlist's lines without comments, with continuation lines joined
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f'{path} is missing')
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise NetlistError(f'{path} is not a text netlist') from None
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -27,7 +34,11 @@ def read_subckt(path, cell):
             lines[-1] += ' ' + line[1:].strip()
         else:
             lines.append(line)
+    return lines
 
+
+def read_subckt(path, cell):
+    lines = spice_lines(path)
     ports = None
     devices = []
     for line in lines:

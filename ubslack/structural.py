@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from .cellview import ROOT, SUPPLIES, CellError, recipe
+from .netlist import NetlistError, spice_lines
 
 # a signal pin tied to a supply becomes a constant, which synthesis maps onto the kit's tie cells
 CONSTANTS = {'VGND': "1'b0", 'VNB': "1'b0", 'VPWR': "1'b1", 'VPB': "1'b1"}
@@ -22,23 +23,10 @@ class Cell:
 
 
 def statements(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StructuralError(f'{path} is missing')
     try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise StructuralError(f'{path} is not a text netlist') from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith('*'):
-            continue
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+        return spice_lines(path)
+    except NetlistError as error:
+        raise StructuralError(str(error)) from None
 
 
 def subckt(path, name):
