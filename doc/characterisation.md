@@ -38,7 +38,7 @@ The window after each input ramp is 1.5 ns plus 7.5 ns times the load over the m
 
 ## Stage time
 
-On two cores, `taskset -c 0,1 make liberty` on the sources of commit b21bae1 took 99 s for ub_dlystage_1 at both corners, in four ngspice sessions with 193 s of simulation between them. The two first sessions took 19 s each and the two table sessions 77 and 78 s. Each session spends about 10 s loading the kit's models.
+On two cores, in `.ci/run` under `taskset -c 0,1` on the sources of commit 2c57b33, the liberty stage took 88 s for ub_dlystage_1 at both corners, in four ngspice sessions with 167 s of simulation between them. The two first sessions took 20 and 18 s and the two table sessions 62 and 68 s. Each session spends about 10 s loading the kit's models.
 
 ## Failures
 
