@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import template as t
 from .cellview import SUPPLIES
-from .gds import CellReadError, cell_conductors, labels, net_metal, open_cell
+from .gds import METAL, CellReadError, cell_conductors, labels, net_metal, obstructions, open_cell
 
 # a pin needs this many legal access points in each row orientation
 LEAST_POINTS = 1
@@ -16,7 +16,6 @@ LEAST_POINTS = 1
 MET1_SPACE = t.KIT['m1.2']
 MCON_SPACE = t.KIT['ct.2']
 MCON_HALF = t.MCON // 2
-METAL = ('li1', 'mcon', 'met1')
 
 # met1 landings of an mcon, with m1.4 on one axis and m1.5 on the other
 LANDINGS = [db.Box(-MCON_HALF - x, -MCON_HALF - y, MCON_HALF + x, MCON_HALF + y)
@@ -148,7 +147,6 @@ def read_gds(path, cell_name, ports):
     texts = {text: (x, y) for text, x, y in labels(cell, layout, 'li1_label')}
     abstract = Abstract(cell_name, boundary.width(), boundary.height())
     abstract.signals = [name for name in ports if name not in SUPPLIES]
-    owned = {name: db.Region() for name in METAL}
     for name in abstract.signals:
         if name not in texts:
             raise AccessError(f'{path}: pin {name} has no label')
@@ -156,9 +154,7 @@ def read_gds(path, cell_name, ports):
         abstract.pins[name] = net_metal(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)), layers)
         if abstract.pins[name]['li1'].is_empty():
             raise AccessError(f'{path}: the label of pin {name} is on no li1')
-        for layer in METAL:
-            owned[layer] += abstract.pins[name][layer]
-    abstract.obstructions = {name: layers[name] - owned[name] for name in METAL}
+    abstract.obstructions = obstructions(layers, abstract.pins.values())
     return abstract
 
 

@@ -5,6 +5,11 @@ import klayout.db as db
 from . import template as t
 
 
+# the layers that a port or an obstruction lists, with the contacts between them so that
+# a router keeps its own mcons clear of the cell's
+METAL = ('li1', 'mcon', 'met1')
+
+
 class CellReadError(Exception):
     pass
 
@@ -83,3 +88,12 @@ def net_metal(seed, layers, layer='li1'):
         if grown_li1.count() == li1.count() and grown_met1.count() == met1.count():
             return {'li1': li1, 'mcon': layers['mcon'].interacting(li1), 'met1': met1}
         li1, met1 = grown_li1, grown_met1
+
+
+def obstructions(layers, nets):
+    # the metal that none of the given nets owns
+    owned = {name: db.Region() for name in METAL}
+    for shapes in nets:
+        for name in METAL:
+            owned[name] += shapes[name]
+    return {name: layers[name] - owned[name] for name in METAL}

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import template as t
-from .gds import CellReadError, cell_conductors, labels, net_metal, open_cell, region
+from .gds import METAL, CellReadError, cell_conductors, labels, net_metal, obstructions, open_cell, region
 
 SITE_LEF = """VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -15,11 +15,6 @@ END ubslack_double
 
 END LIBRARY
 """
-
-
-# the layers that a port or an obstruction lists, with the contacts between them so that
-# a router keeps its own mcons clear of the cell's
-METAL = ('li1', 'mcon', 'met1')
 
 
 class LefError(Exception):
@@ -73,8 +68,8 @@ def cell_lef(gds, cell_name, ports, outputs):
            '  SYMMETRY X Y ;',
            '  SITE unithd ;']
 
-    # each port takes all of its net's li1 and met1, so that only other nets' metal is an obstruction
-    owned = {name: db.Region() for name in METAL}
+    # each port takes all of its net's metal, so that only other nets' metal is an obstruction
+    nets = []
     supplies = {
         'VGND': ('met1', 'GROUND'),
         'VPWR': ('met1', 'POWER'),
@@ -90,8 +85,7 @@ def cell_lef(gds, cell_name, ports, outputs):
                 if rail.is_empty():
                     raise LefError(f'{gds}: no met1 rail for {name}')
                 shapes = net_metal(rail, layers, 'met1')
-                for layer_name in METAL:
-                    owned[layer_name] += shapes[layer_name]
+                nets.append(shapes)
                 out += [f'  PIN {name}', '    DIRECTION INOUT ;', f'    USE {use} ;', '    SHAPE ABUTMENT ;',
                         '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
             else:
@@ -110,15 +104,13 @@ def cell_lef(gds, cell_name, ports, outputs):
         if layers['li1'].interacting(probe).is_empty() or li1_pins.interacting(probe).is_empty():
             raise LefError(f'{gds}: pin {name} has no li1 pin shape under its label')
         shapes = net_metal(probe, layers)
-        for layer_name in METAL:
-            owned[layer_name] += shapes[layer_name]
+        nets.append(shapes)
         direction = 'OUTPUT' if name in outputs else 'INPUT'
         out += [f'  PIN {name}', f'    DIRECTION {direction} ;', '    USE SIGNAL ;',
                 '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
 
     out += ['  OBS']
-    for layer_name in METAL:
-        obstruction = layers[layer_name] - owned[layer_name]
+    for layer_name, obstruction in obstructions(layers, nets).items():
         if not obstruction.is_empty():
             out += [f'      LAYER {layer_name} ;'] + rects(obstruction)
     out += ['  END', f'END {cell_name}', '', 'END LIBRARY', '']
