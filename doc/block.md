@@ -69,7 +69,7 @@ signoff's routed check reads `6_final.odb` and `6_final.gds` from `build/block/r
 
 ## Results
 
-The figures are from `taskset -c 0,1 make block` on the sources of commit 8224713. The slacks are OpenSTA's on `6_final.odb` with the parasitics of `6_final.spef`, at each corner.
+The figures are from `taskset -c 0,1 make block` on the sources of commit 8224713. The slacks are those of the flow's final report, `build/block/reports/sky130hd/ub_mulmon/base/6_finish.rpt`, which times both corners with the extracted parasitics and gives the worst path over them.
 
 | cell | count |
 |---|---|
@@ -86,9 +86,9 @@ The figures are from `taskset -c 0,1 make block` on the sources of commit 822471
 | core area | 1,881.8 um² |
 | utilisation after routing | 37.9%, 713 um² |
 | detailed routing | no DRT-0073, 0 violations after the third iteration |
-| worst setup slack, tt / ss | 16.21 ns / 16.30 ns |
-| worst hold slack, tt / ss | 3.70 ns / 3.47 ns |
+| worst setup slack | 16.21 ns, at tt |
+| worst hold slack | 3.47 ns, at ss |
 
-The worst setup and hold paths run from TRIM inputs into their registers. The clock reaches the registers later at ss, which leaves more setup slack there than at tt. Clock tree synthesis gave the registers a tree of their own, and put clkbuf_4 stages between CK and each of the ladder's first stage and the mux's A1.
+The worst setup and hold paths run from TRIM inputs into their registers. Clock tree synthesis gave the registers a tree of their own, and put clkbuf_4 stages between CK and each of the ladder's first stage and the mux's A1.
 
 The whole stage took 120 s on two cores, of which the flow's steps took 47 s, with 6 s in detailed routing. signoff's routed check passes on this block, with the ub_dlystage_1 of the same commit.
