@@ -65,10 +65,17 @@ def close_notches(region, space, keep_out):
     return (merged + filled).merged()
 
 
-def npc_cover(poly_licon, diff_licon):
+def to_edges(box, width):
+    # a cover nearer a side edge than npc.2 runs to the edge, where it meets the kit's own bands
+    left = 0 if box.left < t.NPC_SPACE else box.left
+    right = width if width - box.right < t.NPC_SPACE else box.right
+    return db.Box(left, box.bottom, right, box.top)
+
+
+def npc_cover(poly_licon, diff_licon, width):
     # npc over each poly licon; two covers closer than npc.2 become their bounding box,
     # which must keep licon.4 to every licon on diffusion
-    covers = [p.bbox().enlarged(t.NPC_ENCLOSURE, t.NPC_ENCLOSURE) for p in poly_licon.merged().each()]
+    covers = [to_edges(p.bbox().enlarged(t.NPC_ENCLOSURE, t.NPC_ENCLOSURE), width) for p in poly_licon.merged().each()]
     merged = True
     while merged:
         merged = False
@@ -141,7 +148,7 @@ def pin_access(net, li1, width, foreign_met1=db.Region(), mcons=db.Region()):
     return [best[1]], best[2]
 
 
-def finish(source_gds, cell_name, signal_ports, out_gds):
+def finish(source_gds, cell_name, signal_ports, out_gds, placed=False):
     source = db.Layout()
     source.read(str(source_gds))
     cell = source.cell(cell_name)
@@ -156,10 +163,15 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
     if abutment.left or abutment.bottom or generated_width % t.SITE_WIDTH or abutment.height() != t.ROW_HEIGHT:
         raise FinishError(f'{source_gds}: abutment box {abutment} is off the site grid')
 
-    # the generated cell sits whole, half a site in from each side edge, which puts
-    # its gate columns on the li1 tracks and keeps diffusion 0.315 um from the edges
-    shift = db.Trans(t.SITE_WIDTH // 2, 0)
-    width = generated_width + t.SITE_WIDTH
+    # a generated cell sits whole, half a site in from each side edge, which puts its
+    # gate columns on the li1 tracks and keeps diffusion 0.315 um from the edges; a
+    # drawn cell comes already placed in its box
+    if placed:
+        shift = db.Trans()
+        width = generated_width
+    else:
+        shift = db.Trans(t.SITE_WIDTH // 2, 0)
+        width = generated_width + t.SITE_WIDTH
     height = t.ROW_HEIGHT
 
     layout = db.Layout()
@@ -205,7 +217,7 @@ def finish(source_gds, cell_name, signal_ports, out_gds):
     psdm = box_region(0, t.PSDM[0], width, t.PSDM[1])
     hvtp = box_region(0, t.HVTP[0], width, t.HVTP[1])
 
-    npc = npc_cover(licon - licon.interacting(diff), licon.interacting(diff))
+    npc = npc_cover(licon - licon.interacting(diff), licon.interacting(diff), width)
 
     # notches
     poly = close_notches(poly, POLY_SPACE, diff.sized(POLY_DIFF_SPACE))
