@@ -21,7 +21,7 @@ MCON_MET1_END = t.KIT['m1.5']
 SITES = 7
 WIDTH = SITES * t.SITE_WIDTH
 NDIFF = (235, 655)
-PDIFF = (1910, 2460)
+PDIFF = (1510, 2460)
 DIFF_LEFT = 135
 
 # contact rows
@@ -112,20 +112,23 @@ def draw():
         box('li1', x - HALF, 0, x + HALF, NCONTACT)
         box('li1', x - HALF, PCONTACT + LICON, x + HALF, t.ROW_HEIGHT)
 
-    # Y on the left edge
-    lane = (85, 85 + LICON)
-    box('li1', lane[0], NCONTACT - LI_END, lane[1], PCONTACT + LICON + LI_END)
-    drawing.label('Y', (lane[0] + lane[1]) // 2, LOW_LEVEL + HALF)
+    # Y joins its rows on met1, which leaves the channel beside the inverter's gate to its contact
+    left = t.TRACK_X0 - HALF
+    box('li1', left, NCONTACT - LI_END, n[0] + HALF, NCONTACT + LICON + LI_END)
+    box('li1', left, PCONTACT - LI_END, n[0] + HALF, PCONTACT + LICON + LI_END)
+    drawing.mcon(t.TRACK_X0, NMCON + 15)
+    drawing.mcon(t.TRACK_X0, PMCON)
+    box('met1', left - MCON_MET1_END, NMCON + 15 - 30, left + LICON + MCON_MET1_END, PMCON + LICON + 30)
+    drawing.label('Y', t.TRACK_X0, NMCON + 15 + HALF)
 
     # majority output, from its own node up past the rows and over to the inverter
     yb_lane = n[5] + 90
     box('li1', n[5] - HALF, NCONTACT - LI_END, yb_lane + HALF, NCONTACT + LICON + LI_END)
     box('li1', n[5] - HALF, PCONTACT - LI_END, yb_lane + HALF, PCONTACT + LICON + LI_END)
     box('li1', yb_lane - HALF, NCONTACT - LI_END, yb_lane + HALF, PCONTACT + LICON + LI_END)
-    inverter_contact = lane[1] + t.KIT['li.3'] + HALF
-    inverter_contact_y = PDIFF[0] - 235 - LICON
-    drawing.poly_pad(inverter_contact, inverter_contact_y, g[0])
-    box('li1', inverter_contact - HALF, inverter_contact_y - LI_END, inverter_contact + HALF, FEEDBACK_LEVEL + LICON)
+    inverter_contact = g[1] - HALF - POLY_SIDE - t.KIT['poly.2'] - POLY_SIDE - HALF
+    drawing.poly_pad(inverter_contact, LOW_LEVEL, g[0])
+    box('li1', inverter_contact - HALF, LOW_LEVEL - LI_END, inverter_contact + HALF, FEEDBACK_LEVEL + LICON)
     box('li1', inverter_contact - HALF, FEEDBACK_LEVEL, yb_lane + HALF, FEEDBACK_LEVEL + LICON)
 
     # shared node of the parallel pair, joined on met1 across the rows

@@ -92,7 +92,13 @@ MACRO ub_dutytrim_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.085 0.280 0.085 2.465 0.365 2.465 0.365 2.135 0.255 2.135 0.255 0.610 0.365 0.610 0.365 0.280 ;
+        RECT 0.145 0.280 0.365 0.610 ;
+        RECT 0.145 2.135 0.365 2.465 ;
+      LAYER mcon ;
+        RECT 0.145 0.425 0.315 0.595 ;
+        RECT 0.145 2.140 0.315 2.310 ;
+      LAYER met1 ;
+        RECT 0.085 0.395 0.375 2.340 ;
     END
   END Y
   OBS
@@ -100,7 +106,7 @@ MACRO ub_dutytrim_1
         RECT 1.065 0.280 1.235 0.610 ;
         RECT 2.810 0.280 2.980 0.610 ;
         RECT 1.065 2.135 1.235 2.465 ;
-        POLYGON 2.380 0.280 2.380 0.610 2.470 0.610 2.470 1.795 0.595 1.795 0.595 1.425 0.425 1.425 0.425 1.965 2.470 1.965 2.470 2.135 2.380 2.135 2.380 2.465 2.640 2.465 2.640 0.280 ;
+        POLYGON 2.380 0.280 2.380 0.610 2.470 0.610 2.470 1.795 0.540 1.795 0.540 1.025 0.370 1.025 0.370 1.965 2.470 1.965 2.470 2.135 2.380 2.135 2.380 2.465 2.640 2.465 2.640 0.280 ;
         RECT 2.810 2.135 2.980 2.465 ;
       LAYER mcon ;
         RECT 1.065 0.410 1.235 0.580 ;
