@@ -9,8 +9,9 @@ export VERILOG_FILES = $(ubslack_root)/block/ub_mulmon.v $(ubslack_root)/build/b
 export SDC_FILE = $(ubslack_root)/block/ub_mulmon.sdc
 
 # library views
-export ADDITIONAL_LEFS = $(ubslack_root)/build/lef/ub_dlystage_1.lef $(ubslack_root)/build/lef/ubslack_site.lef
-export ADDITIONAL_GDS = $(ubslack_root)/build/gds/ub_dlystage_1.gds
+export ADDITIONAL_LEFS = $(ubslack_root)/build/lef/ub_dlystage_1.lef $(ubslack_root)/build/lef/ub_dutytrim_1.lef \
+    $(ubslack_root)/build/lef/ubslack_site.lef
+export ADDITIONAL_GDS = $(ubslack_root)/build/gds/ub_dlystage_1.gds $(ubslack_root)/build/gds/ub_dutytrim_1.gds
 export ADDITIONAL_LIBS = $(ubslack_root)/lib/ubslack__tt_025C_1v80.lib
 
 # timing corners

@@ -189,8 +189,8 @@ def layer(layout, name):
 
 def write_generated(path, name='tiny_cell', origin=(0, 0), width=920, height=2720, abutment=True,
                     labels=(('A', 460, 800), ('Y', 850, 800)), diff=(250, 350, 1010, 670),
-                    poly_licons=((-85, 1500),), extra=()):
-    # coordinates are lclayout's, half a site left of the finished cell's
+                    poly_licons=((-85, 1500),), extra=(), shift=0):
+    # coordinates are lclayout's, half a site left of the finished cell's, unless shifted
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -204,14 +204,14 @@ def write_generated(path, name='tiny_cell', origin=(0, 0), width=920, height=272
     }
     for name_, coordinates in shapes.items():
         for box in coordinates:
-            cell.shapes(layer(layout, name_)).insert(db.Box(*box))
+            cell.shapes(layer(layout, name_)).insert(db.Box(*box).moved(shift, 0))
     for name_, box in extra:
-        cell.shapes(layer(layout, name_)).insert(db.Box(*box))
+        cell.shapes(layer(layout, name_)).insert(db.Box(*box).moved(shift, 0))
     if abutment:
         x, y = origin
         cell.shapes(layer(layout, 'pr_boundary')).insert(db.Box(x, y, x + width, y + height))
     for text, x, y in labels:
-        cell.shapes(layer(layout, 'li1_label')).insert(db.Text(text, x, y))
+        cell.shapes(layer(layout, 'li1_label')).insert(db.Text(text, x + shift, y))
     layout.write(str(path))
     return path
 
@@ -296,7 +296,8 @@ def test_finished_li5_and_npc(finished):
     li1 = shapes('li1')
     pad = li1.interacting(boxes((145, 1500, 315, 1670)))
     assert same(pad, boxes((145, 1420, 315, 1750))) or same(pad, boxes((65, 1500, 395, 1670)))
-    assert same(assert_npc(shapes), boxes((45, 1400, 415, 1770)))
+    # the cover is nearer the left edge than npc.2, so it runs to the edge
+    assert same(assert_npc(shapes), boxes((0, 1400, 415, 1770)))
 
 
 def finish_poly_licons(folder, **arguments):
@@ -327,10 +328,13 @@ def test_npc_gap_along_an_axis(tmp_path, dx, dy, gap, count):
     assert npc.space_check(t.NPC_SPACE).is_empty()
 
 
-def finished_cover(x, y):
-    # npc round a poly licon given in lclayout's coordinates
+def finished_cover(x, y, width=1380):
+    # npc round a poly licon given in lclayout's coordinates, run out to a side edge nearer than npc.2
     x += t.SITE_WIDTH // 2
-    return db.Box(x, y, x + 170, y + 170).enlarged(t.NPC_ENCLOSURE, t.NPC_ENCLOSURE)
+    box = db.Box(x, y, x + 170, y + 170).enlarged(t.NPC_ENCLOSURE, t.NPC_ENCLOSURE)
+    left = 0 if box.left < t.NPC_SPACE else box.left
+    right = width if width - box.right < t.NPC_SPACE else box.right
+    return db.Box(left, box.bottom, right, box.top)
 
 
 def test_npc_gap_across_a_corner(tmp_path):
@@ -368,9 +372,10 @@ def test_npc_unequal_gaps(tmp_path, dx, dy, gaps):
     assert npc.space_check(t.NPC_SPACE).is_empty()
     close = licons[:2] if gaps[0] < gaps[1] else licons[1:]
     lone = licons[2] if gaps[0] < gaps[1] else licons[0]
-    assert same(npc.interacting(db.Region(finished_cover(*close[0]))),
-                db.Region(finished_cover(*close[0]) + finished_cover(*close[1])))
-    assert same(npc.interacting(db.Region(finished_cover(*lone))), db.Region(finished_cover(*lone)))
+    assert same(npc.interacting(db.Region(finished_cover(*close[0], width=1840))),
+                db.Region(finished_cover(*close[0], width=1840) + finished_cover(*close[1], width=1840)))
+    assert same(npc.interacting(db.Region(finished_cover(*lone, width=1840))),
+                db.Region(finished_cover(*lone, width=1840)))
 
 
 def beside_diff_licon(gap, reverse):
@@ -393,6 +398,29 @@ def test_npc_box_within_licon4_of_diff_licon(tmp_path, reverse):
     licons = beside_diff_licon(DIFF_LICON_TO_NPC - 5, reverse)
     with pytest.raises(FinishError, match='within licon.4 of a diffusion contact'):
         finish_poly_licons(tmp_path, poly_licons=licons)
+
+
+@pytest.mark.parametrize('x, left, right', [
+    # covers 269 and 270 nm from the left edge, then from the right edge
+    (139, 0, 639),
+    (140, 270, 640),
+    (611, 741, 1380),
+    (610, 740, 1110),
+])
+def test_npc_near_a_side_edge(tmp_path, x, left, right):
+    shapes = finish_poly_licons(tmp_path, poly_licons=[(x, 1500)], width=920)
+    assert same(assert_npc(shapes), boxes((left, 1400, right, 1770)))
+
+
+def test_placed_drawing_keeps_its_box(tmp_path):
+    # a drawing already in its cell box is neither shifted nor widened
+    source = write_generated(tmp_path / 'drawn.gds', width=1380, shift=230)
+    result = finish(source, 'tiny_cell', ['A', 'Y'], tmp_path / 'tiny_cell.gds', placed=True)
+    shapes, texts = read(tmp_path / 'tiny_cell.gds')
+    assert (result['width'], result['height']) == (1380, 2720)
+    assert same(shapes('pr_boundary'), boxes((0, 0, 1380, 2720)))
+    assert same(shapes('diff'), boxes((480, 350, 1240, 670)))
+    assert texts('li1_label') == {'A': (690, 510), 'Y': (1150, 510)}
 
 
 # generated layouts that cannot be finished

@@ -1,0 +1,3 @@
+import sys
+
+print(f'would write {sys.argv[1]}')

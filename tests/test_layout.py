@@ -1,0 +1,24 @@
+from pathlib import Path
+
+import pytest
+
+from ubslack.layout import LayoutError, run_drawing
+
+CASES = Path(__file__).resolve().parent / 'cases'
+ROOT = CASES.parents[1]
+
+
+def test_drawing_of_a_cell(tmp_path):
+    generated = run_drawing('ub_dutytrim_1', ROOT / 'cells' / 'ub_dutytrim_1.layout.py', tmp_path)
+    assert generated == tmp_path / 'ub_dutytrim_1.gds'
+    assert generated.stat().st_size > 0
+
+
+@pytest.mark.parametrize('script, message', [
+    ('drawing_fails.py', 'no room for the contact'),
+    ('drawing_writes_nothing.py', 'exit 0'),
+    ('absent_drawing.py', 'exit 2'),
+])
+def test_failed_drawing(tmp_path, script, message):
+    with pytest.raises(LayoutError, match=message):
+        run_drawing('ub_dutytrim_1', CASES / script, tmp_path)
