@@ -2,7 +2,7 @@
 
 ## Flow
 
-Every cell's layout is generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, and then finished for the sky130_fd_sc_hd row. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`.
+A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn by a gdstk script of its own, `cells/CELL.layout.py`. Either is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated and ub_dutytrim_1 is drawn. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and a drawn cell's script takes their place.
 
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
@@ -11,6 +11,10 @@ Every cell's layout is generated from its schematic by lclayout 0.0.18, driven b
 5. `ubslack.access` counts the access points of every signal pin, on the finished GDS and on the LEF, and the stage refuses a cell that falls short, naming the pin. The rule is given under Pin access below.
 
 The same sources give the same layout on every run. lclayout orders its routing nodes through Python sets, whose order depends on string hashing and, through the hash of None, on where the interpreter is loaded. The driver therefore fixes `PYTHONHASHSEED` from the recipe and runs lclayout with address randomisation turned off (`setarch --addr-no-randomize`, from util-linux).
+
+## Drawn cells
+
+A drawing script writes the cell at its final place, with its prBoundary on the site grid, its devices, poly, licons, li1, mcons and met1, and an li1 label for each signal port on that port's li1. It leaves the rails, wells, implants, npc, markers and pins to the finisher, which takes the drawing without shifting or widening it. The script works out its coordinates from the kit's rules in the technology file and a few named rows and levels, so that a resized device or a moved column is one change. A script that fails, or writes no GDS, stops the build.
 
 ## Technology file
 
@@ -49,11 +53,11 @@ The finisher adds what lclayout does not draw and never moves a device or a wire
 
 | step | result |
 |---|---|
-| placement | the generated cell sits whole, 0.23 um in from the left edge of a cell one site wider, which puts its gate columns on the li1 tracks and keeps diffusion 0.315 um from both side edges |
+| placement | the generated cell sits whole, 0.23 um in from the left edge of a cell one site wider, which puts its gate columns on the li1 tracks and keeps diffusion 0.315 um from both side edges; a drawn cell stays where it is drawn |
 | rails | met1 0.48 um and li1 0.17 um wide, centred on y = 0 and y = 2.72 um, joined by mcons on the tracks |
 | li.5 | each li1 cover of a licon is lengthened by 0.08 um at both ends of one axis where li1 does not already reach that far, choosing the axis that keeps li.3 to other nets |
 | notches | narrow notches inside a poly, li1 or met1 shape are filled, unless the fill would come near another shape or near diffusion |
-| npc | a box 0.1 um round each poly licon, with boxes closer than npc.2 joined into their bounding box, which must keep licon.4 to every licon on diffusion |
+| npc | a box 0.1 um round each poly licon, run out to a side edge of the cell that it comes nearer than npc.2, where it meets the band that the kit's cells draw from edge to edge, with boxes closer than npc.2 joined into their bounding box, which must keep licon.4 to every licon on diffusion |
 | wells and implants | the kit's nwell, nsdm, psdm and hvtp bands |
 | markers | areaid.standardc and prBoundary over the cell box |
 | pins | each signal pin is a 0.17 um li1 square on a track point inside the net's li1 where an mcon's met1 landing keeps m1.2 from other nets' met1, with a short li1 stub where the net reaches no such point; VPWR and VGND are the met1 rails; VPB and VNB are labelled on nwell and pwell |
