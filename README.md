@@ -2,11 +2,12 @@
 
 ubslack is a library of SKY130 standard cells for in-situ timing monitoring. The cells sit in sky130_fd_sc_hd rows and abut the kit's own cells. The central cell is a timing-monitoring sequential, a flip-flop with a dynamic error detector that flags a late data transition in a forward and in a backward detection mode. The other cells make the trimmed clock that sets the detection window.
 
-Today the library holds one cell.
+Today the library holds two cells.
 
 | cell | function | inputs | outputs |
 |---|---|---|---|
 | ub_dlystage_1 | one stage of a thermometer-coded NAND delay ladder | A, T, RI | Y, RO |
+| ub_dutytrim_1 | duty-cycle trim, the majority of CK, CKD and LOW | CK, CKD, LOW | Y |
 
 ## Tools
 
@@ -18,7 +19,7 @@ Today the library holds one cell.
 | ngspice | characterisation, and simulation of benches and models |
 | sky130A | the process kit, under `$PDK_ROOT` |
 | GNU make | the build |
-| Python 3.11 | layout generation with lclayout 0.0.18, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
+| Python 3.11 | layout generation with lclayout 0.0.18 and drawing with gdstk, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
 | OpenROAD-flow-scripts | synthesis, placement and routing of the block ub_mulmon, from `$FLOW_HOME` on platform sky130hd |
 | signoff | the project's sign-off command |
 
@@ -43,9 +44,9 @@ The library is signed off only when the last line of `signoff run signoff/ubslac
 
 | folder | holds |
 |---|---|
-| `cells/` | the cells' schematics |
+| `cells/` | the cells' schematics, Verilog models, recipes, lclayout placements and drawing scripts |
 | `tech/` | the layout generator's technology file for sky130A hd rows |
-| `ubslack/` | the Python package that generates and finishes the layouts, characterises the cells and writes Liberty and the Verilog delays |
+| `ubslack/` | the Python package that generates or draws and finishes the layouts, characterises the cells and writes Liberty and the Verilog delays |
 | `netlists/` | netlists built from the cells, such as the 16-stage ladder |
 | `lef/` | the committed LEF abstracts |
 | `lib/` | the Liberty models, one file for each corner |
@@ -54,4 +55,4 @@ The library is signed off only when the last line of `signoff run signoff/ubslac
 | `benches/` | the ngspice benches |
 | `tests/` | the tests, with their own inputs in `tests/cases/` and inputs taken from elsewhere in `tests/fixtures/`; `tests/built/` holds the comparisons that need the built netlist and Liberty, and `tests/faults/` the patches of the planted faults |
 | `tools/` | the script that builds the Python environment |
-| `doc/` | the cell pages, the layout generation (`doc/layout.md`) and the design review table |
+| `doc/` | the cell pages, the layout flow (`doc/layout.md`) and the design review table |
