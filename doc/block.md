@@ -8,18 +8,20 @@ ub_mulmon is the block that proves the library in a routed design. It holds the 
 |---|---|---|
 | CK | input | the clock |
 | TRIM[14:0] | input | the ladder's thermometer code |
-| BYPASS | input | high selects CK itself, low selects the delayed clock |
+| LOW | input | low trims the high phase, high trims the low phase |
+| BYPASS | input | high selects CK itself, low selects the trimmed clock |
 | CKT | output | the selected clock |
 
-CK drives A of stage 0 of the 16-stage ladder ub_ladder16 and input A1 of `clock_select`, a sky130_fd_sc_hd__mux2_1. The ladder's delayed clock CKD drives A0, BYPASS drives S, and the mux drives CKT. The ladder is described in "The 16-stage ladder". ub_dutytrim_1 will sit between CKD and A0, and the TMS cells will take the mux's output inside the block.
+CK drives A of stage 0 of the 16-stage ladder ub_ladder16, input CK of `duty_trim`, a ub_dutytrim_1, and input A1 of `clock_select`, a sky130_fd_sc_hd__mux2_1. The ladder's delayed clock CKD drives CKD of `duty_trim`, whose output drives A0. BYPASS drives S, and the mux drives CKT. The ladder is described in "The 16-stage ladder" and the trim cell in doc/ub_dutytrim_1.md. The TMS cells will take the mux's output inside the block.
 
 | register | width | clock | function |
 |---|---|---|---|
 | trim_q | 15 | rising edge of CK | holds TRIM and drives T of stages 0 to 14 |
+| low_q | 1 | rising edge of CK | holds LOW and drives LOW of `duty_trim` |
 
-The registers are kit flip-flops that synthesis infers from the RTL. The ladder's cells and the mux are instantiated, and synthesis keeps them as they stand.
+The registers are kit flip-flops that synthesis infers from the RTL. The ladder's cells, the trim cell and the mux are instantiated, and synthesis keeps them as they stand.
 
-TRIM and BYPASS are static configuration. TRIM is loaded while BYPASS is high, so that the registers change the ladder only while the mux passes the raw clock. BYPASS changes only while CK is stopped and the ladder has settled.
+TRIM, LOW and BYPASS are static configuration. TRIM and LOW are loaded while BYPASS is high, so that the registers change the ladder and the trim cell only while the mux passes the raw clock. BYPASS changes only while CK is stopped low and the ladder has settled.
 
 ## Ladder netlist
 
@@ -38,11 +40,11 @@ The generator stops with an error on an unknown subcircuit, an instance whose co
 | item | value |
 |---|---|
 | clock CK | 20 ns period |
-| input delay of TRIM and BYPASS | 4 ns from CK |
-| false paths | from the trim registers, and from BYPASS |
+| input delay of TRIM, LOW and BYPASS | 4 ns from CK |
+| false paths | from the trim registers and low_q, and from BYPASS |
 | CKT | no output delay, since it carries the clock |
 
-The false paths follow from the configuration rule above, since neither the trim registers nor BYPASS change the clock while it is in use. CKT is the only unconstrained endpoint.
+The false paths follow from the configuration rule above, since neither the configuration registers nor BYPASS change the clock while it is in use. CKT is the only unconstrained endpoint.
 
 ## Build
 
