@@ -54,10 +54,10 @@ while code < 16
     let bit = bit + 1
   end
 
-  * Each run starts from the operating point with CK at the level opposite the measured phase, and
-  * measures the phase after the first clock edge. The operating point lacks the charge that the
-  * ladder's stacked inner nodes keep from an edge, so the first edge gave a phase 75 ps short at
-  * code 15 and ss_100C_1v60, where after one edge it is within 2 ps of the fifth period.
+  * Each run starts from the operating point with CK at the level of the measured phase, so that
+  * one clock edge comes before it. The operating point lacks the charge that the ladder's stacked
+  * inner nodes keep from an edge, so the first edge gave a phase 75 ps short at code 15 and
+  * ss_100C_1v60, where after one edge it is within 2 ps of the fifth period.
   * The 20 ps step also caps ngspice's time step, which keeps the phases within 20 ps of a 5 ps run.
 
   * high phase, LOW low, CK starting high
