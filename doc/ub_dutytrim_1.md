@@ -78,6 +78,40 @@ The table gives the delays of the typical Liberty, at an input slew of 0.0531 ns
 
 The trimmed high phase runs from the rise of Y that CKD causes to the fall that CK causes, so it is longer than T/2 - d by the difference of these two delays, and the same holds for the low phase.
 
+## Trimmed phase
+
+The trim bench, `benches/trim.sp`, drives CK at a 20 ns period into the ladder, built from its netlist `netlists/ub_ladder16.spice`, and into ub_dutytrim_1, with Y loaded by the A0 input of a kit mux2_1 as in the block. At each of the 16 codes it measures the high phase of Y with LOW low and the low phase with LOW high, at half the supply. Each run starts from the operating point with CK at the level before the measured phase and lets one clock edge pass first, since the stacked nodes of the ladder hold charge after an edge that the operating point lacks. The time step is held at 20 ps at most. In one ngspice session a corner, it prints the phases, codes, high_falls and low_falls.
+
+The figures are from `signoff run signoff/ubslack.toml --only spec` on commit 751ae0a, on the extracted cells. The column T/2 - d takes d from the ladder bench of the same run.
+
+| code | high phase, LOW low (ns) | low phase, LOW high (ns) | T/2 - d (ns) |
+|---|---|---|---|
+| 0 | 9.814 | 9.787 | 9.807 |
+| 1 | 9.581 | 9.550 | 9.576 |
+| 2 | 9.336 | 9.303 | 9.326 |
+| 3 | 9.086 | 9.056 | 9.074 |
+| 4 | 8.840 | 8.807 | 8.823 |
+| 5 | 8.591 | 8.561 | 8.571 |
+| 6 | 8.344 | 8.311 | 8.320 |
+| 7 | 8.095 | 8.064 | 8.068 |
+| 8 | 7.848 | 7.816 | 7.817 |
+| 9 | 7.599 | 7.568 | 7.565 |
+| 10 | 7.352 | 7.320 | 7.314 |
+| 11 | 7.103 | 7.073 | 7.062 |
+| 12 | 6.856 | 6.824 | 6.811 |
+| 13 | 6.607 | 6.578 | 6.560 |
+| 14 | 6.360 | 6.328 | 6.309 |
+| 15 | 6.113 | 6.081 | 6.058 |
+
+| corner | codes | high_falls | low_falls | phases at code 15 (ns) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 16 | 1 | 1 | 6.113 and 6.081 |
+| ss_100C_1v60 | 16 | 1 | 1 | 3.293 and 3.350 |
+
+![High and low phase of Y against trim code at both corners](trim_phases.svg)
+
+`python benches/trim_plot.py` draws the plot from a signoff run's trim logs. `tests/built/test_trim_phase.py` compares the phases at code 8 with T/2 less the ladder bench's delay at the typical corner, within 200 ps.
+
 ## Legal codes and mode changes
 
 A trim code is legal only where T/2 is at least the ladder delay at that code plus the least pulse width of ub_tms_1, at the slowest corner in use. The ladder is about twice as slow at ss as at tt, so a code that is legal at tt may not be at ss. Beyond that bound the trimmed phase folds back to |T/2 - d| and runt pulses appear.
