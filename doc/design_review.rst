@@ -70,8 +70,8 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
    * - R12
      - At ss the ladder is about twice as slow, so a code near half the period leaves a trimmed phase shorter than the TMS's minimum pulse width.
      - medium
-     - The datasheet gives the legal codes for each corner and period, and the trim bench runs at both corners.
-     - trim_high_falls and trim_low_falls at a 20 ns period (not yet built).
+     - The datasheet gives the legal codes for each corner and period, and the trim bench runs at both corners. doc/ub_dutytrim_1.md states the rule for a legal code.
+     - trim_high_falls and trim_low_falls at a 20 ns period, met at tt_025C_1v80 and ss_100C_1v60 on the extracted cells (doc/ub_dutytrim_1.md).
    * - R13
      - The FDM and BDM limiting networks are near mirror images, so pulse widths swapped in Liberty may stay within signoff's 30% disturbance margin and pass arcs.
      - medium
@@ -150,5 +150,5 @@ A second reading of the plan raised four cases. Each concerns a part that is not
      - bench:pulse_chain, one edge of either polarity through both cells sets Y (not yet built).
    * - C4
      - Raising LOW while the clock runs switches ub_dutytrim_1 from AND to OR while CKD is still high, which makes an extra clock pulse of any width.
-     - LOW and TRIM change only while BYPASS is high, and BYPASS changes only with CK stopped low and the ladder settled.
+     - LOW and TRIM change only while BYPASS is high, and BYPASS changes only with CK stopped low and the ladder settled, as doc/ub_dutytrim_1.md and doc/block.md state.
      - block:clock_change, the block simulation of this sequence checking for extra clock edges (not yet built).
