@@ -68,7 +68,7 @@ The two CK columns share one poly bridge and contact across the supply node betw
 
 ## Timing
 
-The table gives the delays of the typical Liberty, at an input slew of 0.0531 ns and a load of 0.0005 pF, the first load of both cells' tables, beside those of sky130_fd_sc_hd__maj3_1 from the kit's Liberty at the same point. The arc of CK is compared with the arc of A of maj3_1.
+The table gives the delays of the typical Liberty, `lib/ubslack__tt_025C_1v80.lib` as `make liberty` wrote it at commit 743b4d4, at an input slew of 0.0531 ns and a load of 0.0005 pF, the first load of both cells' tables. Beside them are those of sky130_fd_sc_hd__maj3_1 from the kit's Liberty at the same point. The arc of CK is compared with the arc of A of maj3_1.
 
 | cell | rising Y | falling Y | falling less rising |
 |---|---|---|---|
