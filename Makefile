@@ -29,8 +29,9 @@ environment: $(environment)
 layout: $(environment)
 	@$(call timed,$(PYTHON) -m ubslack.layout)
 
+# only cells with a recipe have a layout to extract
 extract:
-	@$(call timed,signoff extract $(CONFIG))
+	@$(call timed,signoff extract $(CONFIG) $(basename $(notdir $(wildcard cells/*.toml))))
 
 liberty: $(environment)
 	@$(call timed,$(PYTHON) -m ubslack.characterise)
