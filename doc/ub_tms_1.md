@@ -1,0 +1,126 @@
+# ub_tms_1
+
+## Design
+
+ub_tms_1 is the timing-monitoring sequential of the library, after the TMS paper ("A Timing-Monitoring Sequential for Forward and Backward Error-Detection in 28 nm FD-SOI", section II). It is a D flip-flop with asynchronous clear and a two-stage dynamic error detector. The detector flags a transition of D inside a detection window, which is the high phase of CK in forward-detection mode (FDM, M low) or the low phase in backward-detection mode (BDM, M high). The error flag ERR is sticky until RN_ERR is taken low.
+
+The flip-flop samples D on the rising edge of CK and holds Q at 0 while RN is low. The detector sees DN, the output of the inverting delay line D0. D0 shifts the window earlier by its own delay, the detection offset, so that an edge of D just before the clock edge that opens the window is still seen inside it, and an edge in the last D0 delay of the phase is not.
+
+The first stage drives the dynamic nodes INTA and INTB from CK, M and DN. The second stage discharges the dynamic node ERR_N through a foot gated by RN_ERR when INTA and INTB show that D took both levels within one window. ERR_N is precharged only while RN_ERR is low, and ERR is its inverse. Keepers hold INTA, INTB and ERR_N while their networks float.
+
+## Ports
+
+| name | direction | function |
+|---|---|---|
+| CK | input | clock |
+| D | input | data |
+| RN | input | clear of the flip-flop, active low |
+| RN_ERR | input | clear of the error flag, active low |
+| M | input | detection mode, low for FDM and high for BDM |
+| Q | output | flip-flop output |
+| ERR | output | error flag |
+| VPWR | supply | power |
+| VGND | supply | ground |
+| VPB | supply | pfet body (nwell) |
+| VNB | supply | nfet body (substrate) |
+
+## Function
+
+### Flip-flop
+
+| RN | CK | Q |
+|---|---|---|
+| 0 | any | 0 |
+| 1 | rising | D |
+| 1 | other | Q held |
+
+### First stage
+
+Each node is pulled one way by its reset network and the other by its evaluate network, and floats otherwise.
+
+| node | pulled low when | pulled high when |
+|---|---|---|
+| INTA | CK & (M \| DN) | !CK & !(M & DN) |
+| INTB | !CK & (!M \| DN) | CK & (M \| !DN) |
+
+With DN the inverse of D, this gives Table I of the TMS paper, where "held" keeps the value that the node had.
+
+| case | M | CK | D | INTA | INTB | detector |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | 0 | 0 | held | active |
+| 1 | 0 | 1 | 1 | held | 1 | active |
+| 2 | 0 | 0 | 0 | 1 | 0 | idle |
+| 3 | 0 | 0 | 1 | 1 | 0 | idle |
+| 4 | 1 | 1 | 0 | 0 | 1 | idle |
+| 5 | 1 | 1 | 1 | 0 | 1 | idle |
+| 6 | 1 | 0 | 0 | held | 0 | active |
+| 7 | 1 | 0 | 1 | 1 | held | active |
+
+### Error flag
+
+| mode | M | window | ERR_N discharged when |
+|---|---|---|---|
+| FDM | 0 | CK high, shifted earlier by D0 | INTA = 0 and INTB = 1, so cases 0 and 1 both occurred in one high phase |
+| BDM | 1 | CK low, shifted earlier by D0 | INTA = 1 and INTB = 0, so cases 6 and 7 both occurred in one low phase |
+
+The discharge needs RN_ERR high, and the precharge needs RN_ERR low, so a clear never fights a discharge. Once set, ERR stays high over any activity of D until RN_ERR goes low, and RN_ERR low holds ERR low whatever INTA and INTB show.
+
+## Mode changes
+
+The reset state of one mode is the error condition of the other. The FDM low phase leaves INTA = 1 and INTB = 0, and the BDM high phase leaves INTA = 0 and INTB = 1. M therefore changes only while RN_ERR is low, and RN_ERR then stays low for one full clock cycle, so that both nodes are reset in the new mode before the foot turns on.
+
+RN_ERR has a removal limit against the edge that closes the window. Until the next phase resets INTA and INTB, they still show the old window's state, and a release in that time discharges ERR_N again.
+
+## Devices
+
+Every device has L = 0.15 um. All nfets are sky130_fd_pr__nfet_01v8 and all pfets sky130_fd_pr__pfet_01v8_hvt.
+
+| group | devices | W |
+|---|---|---|
+| clock and mode inverters (ckb, mb) | 4 | 0.42 um |
+| flip-flop: master transmission gate, clear NAND and clocked feedback inverter, slave transmission gate, Q inverter, clear NAND and feedback transmission gate | 20 | 0.42 um |
+| D0, three inverters | 6 | 0.42 um |
+| first stage, INTA and INTB | 12 | nfets 0.65 um, pfets 1.0 um |
+| keepers of INTA and INTB | 14 | 0.42 um |
+| second stage, two discharge paths, foot and precharge | 8 | nfets 0.65 um, precharge pfet 0.42 um |
+| ERR driver and ERR_N keeper | 4 | 0.42 um |
+| total | 68 | |
+
+The clock inverter serves the flip-flop and INTB's networks, and the mode inverter serves INTB's networks and the FDM discharge path. The forward inverters of the INTA and INTB keepers give the inverted nodes that the discharge paths use, and ERR's driver is the forward inverter of the ERR_N keeper.
+
+### Keepers
+
+Every writer overwrites its node's keeper. The pull-downs of INTA and INTB are two nfets of 0.65 um in series, and the discharge of ERR_N is four in series. A single minimum pfet holds each of these nodes high, and the writer pulls the node below the trip point of its forward inverter.
+
+The pull-ups of INTA and INTB are two hvt pfets of 1.0 um in series, which are weak against nfets at tt and at the fast corners. A weak nfet keeper that they overwrite at every corner would need a stack too tall for the row, so the low side of these two keepers is conditional. It conducts only where the pull-up is off.
+
+| node | low side of the keeper conducts when | pull-up on when |
+|---|---|---|
+| INTA | INTA is low and (CK \| (M & DN)) | !CK & !(M & DN) |
+| INTB | INTB is low and (!CK \| (!M & DN)) | CK & (M \| !DN) |
+| ERR_N | ERR_N is low and RN_ERR, through the foot | !RN_ERR, the precharge |
+
+Each low side holds the node in the cases where Table I says "held" with the node low. INTA floats low in case 1 after case 0, with CK high, and in case 6, with M and DN high. INTB floats low in case 0, with CK high and DN high in FDM, and in case 7, with CK low.
+
+## Layout plan
+
+The cell is double height, two single-height halves of at most 29 sites each, which fit between the kit's tap columns (the locked row tms_width). Its area goal is 2.5 times sky130_fd_sc_hd__dfrtp_1. The halves are to be drawn with gdstk in the hd template, since lclayout routed none of the sequential and dynamic cells tried.
+
+A column carries one nfet and one pfet under one poly line, or under two poly contacts where their gates differ, as in a transmission gate. The count below gives each group's columns and those that hold an nfet alone.
+
+| group | half | devices | columns | nfet alone |
+|---|---|---|---|---|
+| clock and mode inverters | flip-flop | 4 | 2 | 0 |
+| flip-flop | flip-flop | 20 | 10 | 0 |
+| D0 | flip-flop | 6 | 3 | 0 |
+| ERR driver and ERR_N keeper | flip-flop | 4 | 2 | 0 |
+| first stage | detector | 12 | 6 | 0 |
+| keepers of INTA and INTB | detector | 14 | 10 | 6 |
+| second stage | detector | 8 | 7 | 6 |
+
+| half | devices | sites at 1.18 devices a site | columns | sites by columns |
+|---|---|---|---|---|
+| flip-flop | 34 | 28.8 | 17 | 23 |
+| detector | 34 | 28.8 | 23 | 28 |
+
+The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, with four breaks in the flip-flop half and three in the detector half, and one site for the cell's edges. Both estimates fit 29 sites a half, the first with no room to spare, so the device count is a figure of the design and a device is added only where a bench at the slow corner shows that it must be. The nets that cross between the halves are CK, ckb, M, mb, DN, ERR_N and the foot of the second stage.
