@@ -20,8 +20,8 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
    * - R2
      - At ss, 1.60 V and 100 C, two series minimum pfets writing INTA against one minimum keeper nfet reach only 0.06 V, far short of the 0.75 V trip point.
      - high
-     - Conditional keepers in ub_tms_1, whose hold path is cut by the inputs that turn on the opposing writer.
-     - The table1 and window benches at ss, and a DC writability case in the TMS schematic tests (not yet built).
+     - In ub_tms_1 the low sides of the INTA and INTB keepers are conditional, their hold path cut by the inputs that turn on the pfet pull-up, and ERR_N's low side runs through the RN_ERR foot. The high sides are single minimum pfets, which the 0.65 um nfet writers overwrite (doc/ub_tms_1.md).
+     - The table1, window and errhold benches at ss_100C_1v60 and tt_025C_1v80 on the schematic, and a DC writability case in the TMS schematic tests (not yet built).
    * - R3
      - About 1,600 TMS simulations a corner, each loading the models in its own ngspice process, take hours on two cores.
      - high
@@ -35,8 +35,8 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
    * - R5
      - In BDM the circuit flags an edge arriving t after launch once T/2 falls below t + t0, but a model that keeps the D0 offset only as a timing check waits until T/2 falls below t, so every endpoint of the sweep lands 2 to 4 steps off.
      - high
-     - The ub_tms_1 model delays DN by the Liberty detection offset, the sweep counts the offset against the edge that opens the window, and the window bench's offset is compared once with Liberty.
-     - A sweep of one excited path of known OpenSTA delay, which must land within one step (not yet built).
+     - The ub_tms_1 model delays DN by the detection offset, a parameter of cells/ub_tms_1.v until the Liberty file carries it. The sweep counts the offset against the edge that opens the window, and the window bench's offset is compared once with Liberty.
+     - The window bench on the schematic for the circuit's offset. A sweep of one excited path of known OpenSTA delay, which must land within one step (not yet built).
    * - R6
      - A double-height TMS wider than 13.34 um (29 sites) cannot sit between tap columns that alternate 13.8 um apart in neighbouring rows.
      - medium to high
@@ -51,12 +51,12 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - Changing M while RN_ERR is low leaves the new mode's error condition on INTA and INTB, so the discharge stack fights the precharge pfet and ERR_N settles near mid-rail.
      - medium
      - The ERR_N discharge network has a foot nfet gated by RN_ERR.
-     - errhold_cleared_under_error and signoff's logic check (not yet built).
+     - errhold_cleared_under_error on the schematic at tt_025C_1v80 and ss_100C_1v60, and signoff's logic check once ub_tms_1 has Liberty.
    * - R9
      - After a BDM error, an RN_ERR release just after the CK rise, before INTA and INTB are reset, discharges ERR_N again from the old window.
      - medium
      - RN_ERR has recovery and removal against both window edges in each mode.
-     - errhold_release_after_close and signoff's arcs on the Liberty constraints (not yet built).
+     - errhold_release_after_close on the schematic at tt_025C_1v80 and ss_100C_1v60, and signoff's arcs on the Liberty constraints once ub_tms_1 is characterised.
    * - R10
      - With all 16 stages on TRIM[15:0], the all-ones pattern never turns the edge, so the delayed clock is constant.
      - medium
@@ -101,12 +101,12 @@ The second round of "Design review of the plan" raised R15 to R19, after pin acc
      - In BDM after an error, INTA = 1 and INTB = 0 stand until the reset in the CK-high phase ends, so an RN_ERR release just after the closing edge turns the foot on and ERR_N discharges again.
      - high
      - The errhold bench releases RN_ERR at the removal limit against the closing edge, measured for each corner on the schematic as the reset time plus a stated margin, until Liberty carries that limit.
-     - errhold at tt_025C_1v80 and ss_100C_1v60 (not yet built, with ub_tms_1's circuit).
+     - errhold_release_after_close at tt_025C_1v80 and ss_100C_1v60 on the schematic, with the reset times and margins of doc/ub_tms_1.md. The extracted run comes with the layout.
    * - R16
      - A project test of a cell's Verilog model against its transistors repeats signoff's logic check, and a ``vectors`` list for ub_tms_1 would stop arcs from simulating its constraints.
      - high
      - The project keeps no model test of its own. The truth-table test of ub_dlystage_1's model was removed, and whether ub_tms_1 needs ``vectors`` is settled at its characterisation.
-     - signoff's logic, which runs the model and the extracted transistors of ub_dlystage_1 today and of every later cell once its Liberty exists.
+     - signoff's logic, which runs the model and the extracted transistors of ub_dlystage_1 and ub_dutytrim_1 today, and of ub_tms_1 once its Liberty exists. Its item for ub_tms_1 stays in ``signoff/pending`` until then.
    * - R17
      - Repair at a fast corner and the short-path constraint of C2 need Liberty that release 1 does not make, and the flow's platform carries only the tt Liberty.
      - medium to high
