@@ -124,3 +124,19 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 | detector | 34 | 28.8 | 23 | 28 |
 
 The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, with four breaks in the flip-flop half and three in the detector half, and one site for the cell's edges. Both estimates fit 29 sites a half, the first with no room to spare, so the device count is a figure of the design and a device is added only where a bench at the slow corner shows that it must be. The nets that cross between the halves are CK, ckb, M, mb, DN, ERR_N and the foot of the second stage.
+
+## Against the kit's flip-flop
+
+`python benches/dfrtp_compare.py` simulates ub_tms_1 from its schematic and sky130_fd_sc_hd__dfrtp_1 from the kit's own SPICE netlist in one ngspice deck at tt_025C_1v80, so that schematic meets schematic. The clock-to-Q delays are taken at the middle point of dfrtp_1's Liberty table, an input slew of 122.5 ps and a load of 9.35 fF. Leakage is the mean over the four states of D and Q with CK low and the clears high. The energy per cycle is drawn from the supply over 8 cycles of a 5 ns clock, with D still or toggling once a cycle in the low phase of CK, and ub_tms_1 in FDM, where such a D raises no error. The figures are from the script on the schematic of commit 788613d.
+
+| figure | ub_tms_1 | dfrtp_1 | ub_tms_1 / dfrtp_1 | dfrtp_1, kit Liberty |
+|---|---|---|---|---|
+| clock-to-Q, Q rising (ps) | 272.4 | 273.8 | 0.99 | 388.2 |
+| clock-to-Q, Q falling (ps) | 216.3 | 267.6 | 0.81 | 417.9 |
+| leakage (pW) | 138.2 | 63.4 | 2.18 | 10.3 |
+| energy per cycle, D idle (fJ) | 48.4 | 16.5 | 2.94 | 40.5 |
+| energy per cycle, D toggling (fJ) | 90.2 | 52.8 | 1.71 | 76.9 |
+
+Neither netlist holds wiring or junction areas, so both run about 30% faster than the kit's Liberty, which was characterised from an extracted dfrtp_1. The library's goals are judged on extracted cells, and on these schematic figures the leakage is over its goal of twice dfrtp_1's and the energy with D idle just under its goal of three times. With D still, CK still drives INTA or INTB through a reset and an evaluate every cycle, and the clock reaches more gates than in dfrtp_1. The kit Liberty's energy column adds the internal energy of CLK each cycle, and with D toggling half the rise and fall energies of D and Q and half of C V^2 for the load. Its leakage column does not follow the kit's models in ngspice, so only the ratio of the two simulated cells is of use there.
+
+`tests/test_dfrtp_compare.py` holds dfrtp_1's simulated figures against the kit's Liberty at the same point. The energy that toggling D adds must agree within 15%, and each clock-to-Q delay must lie between 55% and 100% of the Liberty value.
