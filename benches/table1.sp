@@ -26,7 +26,7 @@ let lower = 0.1 * high
 tran 5p 36n
 
 * A level that the case sets is judged from 1 ns after its edge to the end of its half phase,
-* since at ss_100C_1v60 D0 takes 0.25 ns and INTA then falls for 0.25 ns against its keeper.
+* since at ss_100C_1v60 D0 takes up to 0.24 ns and INTA then falls for 0.25 ns against its keeper.
 * A held level is judged from the edge that opens its half phase. Each previous entry is shown
 * holding both values, the one left by the phase before and the one set earlier in the same phase.
 

@@ -44,10 +44,10 @@ let lower = 0.1 * high
 
 tran 5p 256n
 
-* A D edge before the opening edge is not seen, since the old level of DN must hold for about
-* 0.2 ns in the phase to flip its node against the keeper. The early inside case is therefore
-* 0.4 ns after the opening edge. The window closes 0.3 to 0.8 ns before the phase ends, which
-* puts the late outside case, 0.1 ns before the closing edge, well outside it.
+* A D edge before the opening edge is not seen, since the old level of DN must last 0.1 to 0.4 ns
+* into the phase to flip its node against the keeper, longer than D0 delays it. The early inside
+* case is therefore 0.4 ns after the opening edge. The window closes 0.3 to 0.8 ns before the
+* phase ends, which puts the late outside case, 0.1 ns before the closing edge, well outside it.
 
 let slot = 0
 foreach mode fdm bdm
