@@ -63,7 +63,7 @@ let fdm_close = 52 * period + edge / 2
 let fdm_release = fdm_close + release
 
 * to BDM again, BDM error, clear before the closing edge, release after it
-let bdm_wait = 54 * period + 1n
+let bdm_again_clear = 54 * period + 1n
 let to_bdm_again = 54 * period + 2n
 let bdm_enable_again = 55 * period + 3n
 let bdm_late_error = 56 * period + 0.5n
@@ -93,7 +93,7 @@ compose m_edges values $&to_bdm $&to_fdm $&to_bdm_again
 let rn_err_start = 0
 let fdm_rise = fdm_release - edge / 2
 let bdm_rise = bdm_release - edge / 2
-compose rn_err_edges values $&fdm_enable $&fdm_clear $&bdm_enable $&bdm_clear $&fdm_enable_again $&fdm_late_clear $&fdm_rise $&bdm_wait $&bdm_enable_again $&bdm_late_clear $&bdm_rise
+compose rn_err_edges values $&fdm_enable $&fdm_clear $&bdm_enable $&bdm_clear $&fdm_enable_again $&fdm_late_clear $&fdm_rise $&bdm_again_clear $&bdm_enable_again $&bdm_late_clear $&bdm_rise
 
 * piecewise-linear sources from the start level and the toggle times
 foreach source d m rn_err
@@ -157,7 +157,7 @@ meas tran fdm_late_set find v(err) at=$&fdm_late_clear
 meas tran fdm_close_inta find v(xdut.inta) at=$&fdm_before_close
 meas tran fdm_close_intb find v(xdut.intb) at=$&fdm_before_close
 meas tran fdm_close_err find v(err) at=$&fdm_before_close
-meas tran fdm_after max v(err) from=$&fdm_release to=$&bdm_wait
+meas tran fdm_after max v(err) from=$&fdm_release to=$&bdm_again_clear
 meas tran bdm_late_set find v(err) at=$&bdm_late_clear
 meas tran bdm_close_inta find v(xdut.inta) at=$&bdm_before_close
 meas tran bdm_close_intb find v(xdut.intb) at=$&bdm_before_close
