@@ -125,6 +125,12 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 
 The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, with four breaks in the flip-flop half and three in the detector half, and one site for the cell's edges. Both estimates fit 29 sites a half, the first with no room to spare, so the device count is a figure of the design and a device is added only where a bench at the slow corner shows that it must be. The nets that cross between the halves are CK, ckb, M, mb, DN, ERR_N and the foot of the second stage.
 
+## Detection window on the schematic
+
+The window bench (`benches/window.sp`) finds ERR set by a D edge 0.4 and 0.8 ns after the edge that opens the window, and clear for an edge 0.1 ns before the closing edge and for one in the middle of the other phase, in both modes and for both edges of D, at tt_025C_1v80 and ss_100C_1v60. An edge just before the opening edge is not seen. The old level of DN has to last long enough into the phase to flip INTA or INTB against its keeper, and D0, three minimum inverters, delays D less than that. The window therefore opens after the clock edge rather than before it, and the detection offset of this circuit is negative.
+
+This matters for forward-mode setup (C1), where a D edge that misses the flip-flop's setup time must still set ERR. The fdm_setup bench, which comes with the keepers' benches, measures the offset against setup at both corners and sizes D0, and D0 will grow. Each further pair of D0 inverters costs two columns in the flip-flop half. That half has room for four more inverters by columns (27 of 29 sites), while the estimate by density, already at 28.8 sites a half, would pass 29. The growth of D0 is therefore to be paid for by a denser drawing than the flip-flop of the record, or by devices saved elsewhere.
+
 ## Against the kit's flip-flop
 
 `python benches/dfrtp_compare.py` simulates ub_tms_1 from its schematic and sky130_fd_sc_hd__dfrtp_1 from the kit's own SPICE netlist in one ngspice deck at tt_025C_1v80, so that schematic meets schematic. The clock-to-Q delays are taken at the middle point of dfrtp_1's Liberty table, an input slew of 122.5 ps and a load of 9.35 fF. Leakage is the mean over the four states of D and Q with CK low and the clears high. The energy per cycle is drawn from the supply over 8 cycles of a 5 ns clock, with D still or toggling once a cycle in the low phase of CK, and ub_tms_1 in FDM, where such a D raises no error. The figures are from the script on the schematic of commit 788613d.
