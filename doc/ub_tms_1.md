@@ -125,6 +125,29 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 
 The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, with four breaks in the flip-flop half and three in the detector half, and one site for the cell's edges. Both estimates fit 29 sites a half, the first with no room to spare, so the device count is a figure of the design and a device is added only where a bench at the slow corner shows that it must be. The nets that cross between the halves are CK, ckb, M, mb, DN, ERR_N and the foot of the second stage.
 
+## Benches on the schematic
+
+Three decks judge the circuit through the locked rows, on the schematic until the cell is drawn. The figures are from `signoff run signoff/ubslack.toml --only spec` on commit b740cac.
+
+| bench | figures | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| table1 (`benches/table1.sp`) | case0 to case7, each level of Table I reached or held, a held level shown for both earlier values | all 1 | all 1 |
+| window (`benches/window.sp`) | ERR set for a D edge inside the window and clear outside, for each mode and edge of D | all 8 are 1 | all 8 are 1 |
+| errhold (`benches/errhold.sp`) | held, cleared, cleared_under_error, release_after_close | all 1 | all 1 |
+
+The D-M fault, `tests/faults/tms_d_m_swap.patch`, swaps D and M in the subcircuit line, and table1_case3 fails under it.
+
+### Release after the closing edge
+
+errhold releases RN_ERR after the edge that closes the window by a limit chosen for each corner by the supply. The limit is the later reset of INTA and INTB after the closing edge, in either mode, times 1.5, rounded up to 10 ps. The deck measures the reset times in its own run and prints them.
+
+| corner | FDM reset | BDM reset | release limit |
+|---|---|---|---|
+| tt_025C_1v80 | 176 ps | 155 ps | 270 ps |
+| ss_100C_1v60 | 283 ps | 231 ps | 430 ps |
+
+The characterisation of ub_tms_1 gives RN_ERR's removal in Liberty, and the bench's limit then comes from that one source.
+
 ## Detection window on the schematic
 
 The window bench (`benches/window.sp`) finds ERR set by a D edge 0.4 and 0.8 ns after the edge that opens the window, and clear for an edge 0.1 ns before the closing edge and for one in the middle of the other phase, in both modes and for both edges of D, at tt_025C_1v80 and ss_100C_1v60. An edge just before the opening edge is not seen. The old level of DN has to last long enough into the phase to flip INTA or INTB against its keeper, and D0, three minimum inverters, delays D less than that. The window therefore opens after the clock edge rather than before it, and the detection offset of this circuit is negative.
