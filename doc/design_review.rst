@@ -21,7 +21,7 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - At ss, 1.60 V and 100 C, two series minimum pfets writing INTA against one minimum keeper nfet reach only 0.06 V, far short of the 0.75 V trip point.
      - high
      - In ub_tms_1 the low sides of the INTA and INTB keepers are conditional, their hold path cut by the inputs that turn on the pfet pull-up, and ERR_N's low side runs through the RN_ERR foot. The high sides are single minimum pfets, which the 0.65 um nfet writers overwrite (doc/ub_tms_1.md).
-     - The table1, window and errhold benches at ss_100C_1v60 and tt_025C_1v80 on the schematic, and a DC writability case in the TMS schematic tests (not yet built).
+     - The table1, window and errhold benches at ss_100C_1v60 and tt_025C_1v80 on the schematic, and tests/test_writability.py, a DC case at ss_100C_1v60 for each network against its keeper at full strength, with INTA's level held once against a hand estimate from the keeper's saturation current.
    * - R3
      - About 1,600 TMS simulations a corner, each loading the models in its own ngspice process, take hours on two cores.
      - high
