@@ -71,26 +71,27 @@ signoff's routed check reads `6_final.odb` and `6_final.gds` from `build/block/r
 
 ## Results
 
-The figures are from `taskset -c 0,1 make block` on the sources of commit 8224713. The slacks are those of the flow's final report, `build/block/reports/sky130hd/ub_mulmon/base/6_finish.rpt`, which times both corners with the extracted parasitics and gives the worst path over them.
+The figures are from the block stage of `.ci/run` on a fresh clone of commit ea5649b, under `taskset -c 0,1`. The slacks are those of the flow's final report, `build/block/reports/sky130hd/ub_mulmon/base/6_finish.rpt`, which times both corners with the extracted parasitics and gives the worst path over them.
 
 | cell | count |
 |---|---|
 | ub_dlystage_1 | 16 |
-| sky130_fd_sc_hd__dfxtp_1 | 15 |
+| ub_dutytrim_1 | 1 |
+| sky130_fd_sc_hd__dfxtp_1 | 16 |
 | sky130_fd_sc_hd__mux2_1 | 1 |
 | sky130_fd_sc_hd__conb_1 | 2 |
-| sky130_fd_sc_hd__buf_1, port buffers | 16 |
-| sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkbuf_1 and sky130_fd_sc_hd__clkinv_1, clock tree | 9 |
+| sky130_fd_sc_hd__buf_1, port buffers | 17 |
+| sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__clkbuf_1, clock tree | 9 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 27 |
 
 | figure | value |
 |---|---|
 | core area | 1,881.8 um² |
-| utilisation after routing | 37.9%, 713 um² |
-| detailed routing | no DRT-0073, 0 violations after the third iteration |
+| utilisation after routing | 40%, 756 um² |
+| detailed routing | no DRT-0073, 0 violations at the end |
 | worst setup slack | 16.21 ns, at tt |
 | worst hold slack | 3.47 ns, at ss |
 
-The worst setup and hold paths run from TRIM inputs into their registers. Clock tree synthesis gave the registers a tree of their own, and put clkbuf_4 stages between CK and each of the ladder's first stage and the mux's A1.
+The worst setup and hold paths run from TRIM inputs into their registers.
 
-The whole stage took 120 s on two cores, of which the flow's steps took 47 s, with 6 s in detailed routing. signoff's routed check passes on this block, with the ub_dlystage_1 of the same commit.
+The whole stage took 91 s on two cores, of which the flow's steps took 45 s, with 6 s in detailed routing. signoff's routed check passes on this block, with the ub_dlystage_1 and ub_dutytrim_1 of the same commit.
