@@ -46,7 +46,7 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - In any one stopped-clock state only one of INTA and INTB floats, so with D low a missing INTA keeper goes unseen.
      - medium to high
      - The keeper bench idles in four states (each mode with D low and high) and holds ERR_N high and low, and reports the worst droop of each node.
-     - The keeper bench and the keeper fault, which must fail keeper_inta (not yet built).
+     - The keeper bench (``benches/keeper.sp``), whose four idles at ss_100C_1v60 let INTA and INTB each float in two, and the keeper fault, which fails keeper_inta on the schematic (doc/ub_tms_1.md).
    * - R8
      - Changing M while RN_ERR is low leaves the new mode's error condition on INTA and INTB, so the discharge stack fights the precharge pfet and ERR_N settles near mid-rail.
      - medium
@@ -121,7 +121,7 @@ The second round of "Design review of the plan" raised R15 to R19, after pin acc
      - The keeper fault's patch removes INTA's keeper from the schematic only, so once the layout lands the extracted netlist still holds the keeper and the fault is missed or fails to build.
      - medium
      - The layout of ub_tms_1 extends the patch to the layout source and rebuilds only ub_tms_1 in the fault's copy.
-     - The keeper fault in signoff's faults, after ub_tms_1 is drawn (not yet built).
+     - The layout of ub_tms_1, which extends ``tests/faults/keeper_inta.patch`` to the layout source. Until then the patch changes the schematic only and says so in its first lines.
 
 Later cases
 -----------

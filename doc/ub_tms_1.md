@@ -102,6 +102,43 @@ The pull-ups of INTA and INTB are two hvt pfets of 1.0 um in series, which are w
 
 Each low side holds the node in the cases where Table I says "held" with the node low. INTA floats low in case 1 after case 0, with CK high, and in case 6, with M and DN high. INTB floats low in case 0, with CK high and DN high in FDM, and in case 7, with CK low.
 
+### Writability
+
+`tests/test_writability.py` sets each network against its node's keeper at ss_100C_1v60 in a DC case built from the schematic's devices, with the keeper's gate at the rail that holds the node's old level, and compares the node with the trip point of the node's forward inverter, 0.719 V. The figures are from the test at commit 32081fb.
+
+| network | node level | keeper against it |
+|---|---|---|
+| INTA pulled low, CK and DN high | 0.152 V | the high-side pfet, fully on |
+| INTA pulled high, CK low, M high and DN low | 1.600 V | the low side, cut by DN |
+| INTB pulled low, ckb and mb high | 0.152 V | the high-side pfet, fully on |
+| INTB pulled high, ckb and DN low | 1.600 V | the low side, cut by ckb and DN |
+| ERR_N discharged through the FDM path | 0.330 V | the high-side pfet, fully on |
+| ERR_N precharged, RN_ERR low | 1.600 V | the low side, cut by the foot |
+
+At one point the test holds the level against a hand estimate. The writer stack works in its linear region, so INTA settles where the keeper pfet's saturation current, 30.6 uA, meets the conductance of the two series nfets, 211 uS at 50 mV, which gives 0.145 V against the 0.152 V found.
+
+### Idle
+
+The keeper bench (`benches/keeper.sp`) stops the clock and holds every input for 1000 us, with the time step held at 1 us in the idle, in four idles at ss_100C_1v60. Each node floats in two of them and is driven in the others, and ERR_N idles high in two and low in two.
+
+| idle | mode | CK | D | INTA | INTB | ERR_N |
+|---|---|---|---|---|---|---|
+| 1 | FDM | high | low | driven low | floats low | floats high |
+| 2 | FDM | high | high | floats high | driven high | floats low |
+| 3 | BDM | low | low | floats low | driven low | floats high |
+| 4 | BDM | low | high | driven high | floats high | floats low |
+
+The bench prints the worst droop of each floating node from the rail that it holds, in % of the supply. The keeper fault, `tests/faults/keeper_inta.patch`, removes the devices that hold INTA and keeps its forward inverter.
+
+The figures are from `signoff run signoff/ubslack.toml --only spec` on commit 9b41cf8, on the schematic at ss_100C_1v60, and the fault's from signoff's faults check on the keeper bench's branch. Every worst droop comes from the clock edge's coupling in the first nanosecond of an idle. From 5 ns on, the nodes stay within 0.1 mV of their rails.
+
+| figure | limit | schematic | INTA's keeper removed |
+|---|---|---|---|
+| idle_us | at least 1000 | 1000 | 1000 |
+| inta_droop_pct | at most 10 | 0.65 | 38.5 |
+| intb_droop_pct | at most 10 | 0.23 | |
+| errn_droop_pct | at most 10 | 1.33 | |
+
 ## Layout plan
 
 The cell is double height, two single-height halves of at most 29 sites each, which fit between the kit's tap columns (the locked row tms_width). Its area goal is 2.5 times sky130_fd_sc_hd__dfrtp_1. The halves are to be drawn with gdstk in the hd template, since lclayout routed none of the sequential and dynamic cells tried.
@@ -127,15 +164,16 @@ The density is that of a drawn 26-device flip-flop with clear ("A resettable fli
 
 ## Benches on the schematic
 
-Three decks judge the circuit through the locked rows, on the schematic until the cell is drawn. The figures are from `signoff run signoff/ubslack.toml --only spec` on commit b740cac.
+Four decks judge the circuit through the locked rows, on the schematic until the cell is drawn. The figures of the first three are from `signoff run signoff/ubslack.toml --only spec` on commit b740cac, and the keeper bench's are given under Keepers.
 
 | bench | figures | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
 | table1 (`benches/table1.sp`) | case0 to case7, each level of Table I reached or held, a held level shown for both earlier values | all 1 | all 1 |
 | window (`benches/window.sp`) | ERR set for a D edge inside the window and clear outside, for each mode and edge of D | all 8 are 1 | all 8 are 1 |
 | errhold (`benches/errhold.sp`) | held, cleared, cleared_under_error, release_after_close | all 1 | all 1 |
+| keeper (`benches/keeper.sp`) | idle_us and the droop of INTA, INTB and ERR_N | not run | within the rows |
 
-The D-M fault, `tests/faults/tms_d_m_swap.patch`, swaps D and M in the subcircuit line, and table1_case3 fails under it.
+The D-M fault, `tests/faults/tms_d_m_swap.patch`, swaps D and M in the subcircuit line, and table1_case3 fails under it. The keeper fault, `tests/faults/keeper_inta.patch`, fails keeper_inta.
 
 ### Release after the closing edge
 
