@@ -130,7 +130,7 @@ The keeper bench (`benches/keeper.sp`) stops the clock and holds every input for
 
 The bench prints the worst droop of each floating node from the rail that it holds, in % of the supply. The keeper fault, `tests/faults/keeper_inta.patch`, removes the devices that hold INTA and keeps its forward inverter.
 
-The figures are from `signoff run signoff/ubslack.toml --only spec` on commit 9b41cf8, on the schematic at ss_100C_1v60, and the fault's from signoff's faults check on the keeper bench's branch. Every worst droop comes from the clock edge's coupling in the first nanosecond of an idle. From 5 ns on, the nodes stay within 0.1 mV of their rails.
+The figures are from `signoff run signoff/ubslack.toml --only spec` on commit 9b41cf8, on the schematic at ss_100C_1v60, and the fault's from `signoff run signoff/ubslack.toml --only faults` on commit 7ccb917. Every worst droop comes from the clock edge's coupling in the first nanosecond of an idle. From 5 ns on, the nodes stay within 0.1 mV of their rails.
 
 | figure | limit | schematic | INTA's keeper removed |
 |---|---|---|---|
