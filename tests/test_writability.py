@@ -12,37 +12,42 @@ SCHEMATIC = ROOT / 'cells' / f'{CELL}.spice'
 CORNER = characterise.corners()['ss_100C_1v60']
 VDD = CORNER['vdd']
 
+# networks and keepers of each node
+INTA_DEVICES = ['MIA1', 'MIA2', 'MIA3', 'MIA4', 'MIA5', 'MIA6', 'MKA3', 'MKA4', 'MKA5', 'MKA6', 'MKA7']
+INTB_DEVICES = ['MIB1', 'MIB2', 'MIB3', 'MIB4', 'MIB5', 'MIB6', 'MKB3', 'MKB4', 'MKB5', 'MKB6', 'MKB7']
+ERRN_DEVICES = ['ME1', 'ME2', 'ME3', 'ME4', 'ME5', 'ME6', 'ME7', 'ME8', 'MR3', 'MR4']
+
 # Each case turns one network on against its node's keeper, with the keeper's gate at the rail that
 # holds the node's old level, and names the forward inverter whose trip point the node must cross.
 CASES = {
     'inta_pulled_low': {
         'node': 'inta', 'falls': True, 'inverter': ('MKA1', 'MKA2'),
-        'devices': ['MIA1', 'MIA2', 'MIA3', 'MIA4', 'MIA5', 'MIA6', 'MKA3', 'MKA4', 'MKA5', 'MKA6', 'MKA7'],
+        'devices': INTA_DEVICES,
         'levels': {'CK': 1, 'M': 0, 'dn': 1, 'intab': 0},
     },
     'inta_pulled_high': {
         'node': 'inta', 'falls': False, 'inverter': ('MKA1', 'MKA2'),
-        'devices': ['MIA1', 'MIA2', 'MIA3', 'MIA4', 'MIA5', 'MIA6', 'MKA3', 'MKA4', 'MKA5', 'MKA6', 'MKA7'],
+        'devices': INTA_DEVICES,
         'levels': {'CK': 0, 'M': 1, 'dn': 0, 'intab': 1},
     },
     'intb_pulled_low': {
         'node': 'intb', 'falls': True, 'inverter': ('MKB1', 'MKB2'),
-        'devices': ['MIB1', 'MIB2', 'MIB3', 'MIB4', 'MIB5', 'MIB6', 'MKB3', 'MKB4', 'MKB5', 'MKB6', 'MKB7'],
+        'devices': INTB_DEVICES,
         'levels': {'ckb': 1, 'mb': 1, 'dn': 0, 'intbb': 0},
     },
     'intb_pulled_high': {
         'node': 'intb', 'falls': False, 'inverter': ('MKB1', 'MKB2'),
-        'devices': ['MIB1', 'MIB2', 'MIB3', 'MIB4', 'MIB5', 'MIB6', 'MKB3', 'MKB4', 'MKB5', 'MKB6', 'MKB7'],
+        'devices': INTB_DEVICES,
         'levels': {'ckb': 0, 'mb': 1, 'dn': 0, 'intbb': 1},
     },
     'errn_discharged': {
         'node': 'errn', 'falls': True, 'inverter': ('MR1', 'MR2'),
-        'devices': ['ME1', 'ME2', 'ME3', 'ME4', 'ME5', 'ME6', 'ME7', 'ME8', 'MR3', 'MR4'],
+        'devices': ERRN_DEVICES,
         'levels': {'mb': 1, 'intab': 1, 'intb': 1, 'M': 0, 'inta': 0, 'intbb': 0, 'RN_ERR': 1, 'ERR': 0},
     },
     'errn_precharged': {
         'node': 'errn', 'falls': False, 'inverter': ('MR1', 'MR2'),
-        'devices': ['ME1', 'ME2', 'ME3', 'ME4', 'ME5', 'ME6', 'ME7', 'ME8', 'MR3', 'MR4'],
+        'devices': ERRN_DEVICES,
         'levels': {'mb': 1, 'intab': 1, 'intb': 1, 'M': 0, 'inta': 0, 'intbb': 0, 'RN_ERR': 0, 'ERR': 1},
     },
 }
