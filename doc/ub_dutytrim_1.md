@@ -66,6 +66,8 @@ The two CK columns share one poly bridge and contact across the supply node betw
 | ratio to maj3_1 | 0.875 |
 | access points in R0 and MX | CK 1, CKD 3, LOW 1, Y 1 |
 
+The area is signoff's figure and the access points are those that `make layout` printed, both on commit 743b4d4.
+
 ## Timing
 
 The table gives the delays of the typical Liberty, `lib/ubslack__tt_025C_1v80.lib` as `make liberty` wrote it at commit 743b4d4, at an input slew of 0.0531 ns and a load of 0.0005 pF, the first load of both cells' tables. Beside them are those of sky130_fd_sc_hd__maj3_1 from the kit's Liberty at the same point. The arc of CK is compared with the arc of A of maj3_1.
