@@ -25,22 +25,23 @@ let lower = 0.1 * high
 
 tran 5p 36n
 
-* A level that the case sets is judged from 1 ns after its edge to the end of its half phase,
-* since at ss_100C_1v60 D0 takes up to 0.24 ns and INTA then falls for 0.25 ns against its keeper.
+* A level that the case sets is judged to the end of its half phase, from 1 ns after a CK edge
+* and from 1.5 ns after a D edge, since at ss_100C_1v60 D0 takes up to 0.7 ns and INTA or INTB
+* then switches for about 0.3 ns against its keeper.
 * A held level is judged from the edge that opens its half phase. Each previous entry is shown
 * holding both values, the one left by the phase before and the one set earlier in the same phase.
 
 * case0, M=0 CK=1 D=0, INTB held at 0 from 4 ns and at 1 after case1 from 14 ns
 meas tran inta_first max v(xdut.inta) from=5n to=5.95n
 meas tran intb_first max v(xdut.intb) from=4n to=5.95n
-meas tran inta_second max v(xdut.inta) from=15n to=15.95n
+meas tran inta_second max v(xdut.inta) from=15.5n to=15.95n
 meas tran intb_second min v(xdut.intb) from=14n to=15.95n
 let case0 = (inta_first lt lower) & (intb_first lt lower) & (inta_second lt lower) & (intb_second gt upper)
 echo "case0 = $&case0"
 
 * case1, M=0 CK=1 D=1, INTA held at 0 after case0 from 6 ns and at 1 from 12 ns
 meas tran inta_first max v(xdut.inta) from=6n to=7.95n
-meas tran intb_first min v(xdut.intb) from=7n to=7.95n
+meas tran intb_first min v(xdut.intb) from=7.5n to=7.95n
 meas tran inta_second min v(xdut.inta) from=12n to=13.95n
 meas tran intb_second min v(xdut.intb) from=13n to=13.95n
 let case1 = (inta_first lt lower) & (intb_first gt upper) & (inta_second gt upper) & (intb_second gt upper)
@@ -74,12 +75,12 @@ echo "case5 = $&case5"
 meas tran inta_first max v(xdut.inta) from=24n to=25.95n
 meas tran intb_first max v(xdut.intb) from=25n to=25.95n
 meas tran inta_second min v(xdut.inta) from=34n to=35.95n
-meas tran intb_second max v(xdut.intb) from=35n to=35.95n
+meas tran intb_second max v(xdut.intb) from=35.5n to=35.95n
 let case6 = (inta_first lt lower) & (intb_first lt lower) & (inta_second gt upper) & (intb_second lt lower)
 echo "case6 = $&case6"
 
 * case7, M=1 CK=0 D=1, INTB held at 0 after case6 from 26 ns and at 1 from 32 ns
-meas tran inta_first min v(xdut.inta) from=27n to=27.95n
+meas tran inta_first min v(xdut.inta) from=27.5n to=27.95n
 meas tran intb_first max v(xdut.intb) from=26n to=27.95n
 meas tran inta_second min v(xdut.inta) from=33n to=33.95n
 meas tran intb_second min v(xdut.intb) from=32n to=33.95n

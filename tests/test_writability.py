@@ -23,12 +23,12 @@ CASES = {
     'inta_pulled_low': {
         'node': 'inta', 'falls': True, 'inverter': ('MKA1', 'MKA2'),
         'devices': INTA_DEVICES,
-        'levels': {'CK': 1, 'M': 0, 'dn': 1, 'intab': 0},
+        'levels': {'ckd': 1, 'M': 0, 'dn': 1, 'intab': 0},
     },
     'inta_pulled_high': {
         'node': 'inta', 'falls': False, 'inverter': ('MKA1', 'MKA2'),
         'devices': INTA_DEVICES,
-        'levels': {'CK': 0, 'M': 1, 'dn': 0, 'intab': 1},
+        'levels': {'ckd': 0, 'M': 1, 'dn': 0, 'intab': 1},
     },
     'intb_pulled_low': {
         'node': 'intb', 'falls': True, 'inverter': ('MKB1', 'MKB2'),
