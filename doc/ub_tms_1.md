@@ -169,7 +169,7 @@ Four decks judge the circuit through the locked rows, on the schematic until the
 | bench | figures | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
 | table1 (`benches/table1.sp`) | case0 to case7, each level of Table I reached or held, a held level shown for both earlier values | all 1 | all 1 |
-| window (`benches/window.sp`) | ERR set for a D edge inside the window and clear outside, for each mode and edge of D | all 8 are 1 | all 8 are 1 |
+| window (`benches/window.sp`) | ERR set when DN changes inside the window and clear when it changes outside, for each mode and edge of D, with each D edge placed by D0's delay from the same run | all 8 are 1 | all 8 are 1 |
 | errhold (`benches/errhold.sp`) | held, cleared, cleared_under_error, release_after_close | all 1 | all 1 |
 | keeper (`benches/keeper.sp`) | idle_us and the droop of INTA, INTB and ERR_N | not run | within the rows |
 
@@ -188,7 +188,16 @@ The characterisation of ub_tms_1 gives RN_ERR's removal in Liberty, and the benc
 
 ## Detection window on the schematic
 
-The window bench (`benches/window.sp`) finds ERR set by a D edge 0.4 and 0.8 ns after the edge that opens the window, and clear for an edge 0.1 ns before the closing edge and for one in the middle of the other phase, in both modes and for both edges of D, at tt_025C_1v80 and ss_100C_1v60. An edge just before the opening edge is not seen. The old level of DN has to last long enough into the phase to flip INTA or INTB against its keeper, and D0, three minimum inverters, delays D less than that. The window therefore opens after the clock edge rather than before it, and the detection offset of this circuit is negative.
+The window bench (`benches/window.sp`) places its cases by the time at which DN changes and takes D0's delay from its own run. A first short run measures the delay from D to DN at half supply, for a rising and a falling D, and prints the two as d0_rise_ps and d0_fall_ps. Each D edge then starts earlier than its change of DN by the delay of its own polarity, so the cases keep their places against CK whatever the length of D0. ERR must be set when DN changes 0.4 ns or 0.8 ns after the edge that opens the window, and stay clear when DN changes 0.5 ns before the opening edge or 0.5 ns after the closing edge, in both modes and for both edges of D.
+
+| corner | d0_rise_ps, D rising | d0_fall_ps, D falling | window figures |
+|---|---|---|---|
+| tt_025C_1v80 | 97.2 | 150.9 | all 8 are 1 |
+| ss_100C_1v60 | 156.4 | 238.6 | all 8 are 1 |
+
+The figures are from `signoff sim signoff/ubslack.toml window --schematic` at each corner on commit 8488bcc.
+
+A D edge just before the opening edge is not seen. The old level of DN has to last long enough into the phase to flip INTA or INTB against its keeper, and D0, three minimum inverters, delays D less than that. The window therefore opens after the clock edge rather than before it, and the detection offset of this circuit is negative.
 
 This matters for forward-mode setup (C1), where a D edge that misses the flip-flop's setup time must still set ERR. The fdm_setup bench, which comes with the keepers' benches, measures the offset against setup at both corners and sizes D0, and D0 will grow. Each further pair of D0 inverters costs two columns in the flip-flop half. That half has room for four more inverters by columns (27 of 29 sites), while the estimate by density, already at 28.8 sites a half, would pass 29. The growth of D0 is therefore to be paid for by a denser drawing than the flip-flop of the record, or by devices saved elsewhere.
 
