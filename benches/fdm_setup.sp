@@ -48,7 +48,7 @@ let errfail = 0
 let setup = 0
 let detect = 0
 let covered = 1
-let least = 1
+let least_ps = 1e15
 
 foreach rising 1 0
   set edge = fall
@@ -201,19 +201,18 @@ foreach rising 1 0
       else
         let covered = 0
       end
-      let margin = detect - setup
+      let setup_ps = floor(setup * 1e12 + 0.5)
+      let offset_ps = floor(detect * 1e12 + 0.5)
+      let margin_ps = offset_ps - setup_ps
       if missed gt 0
         let covered = 0
       end
-      if margin lt 25p
+      if margin_ps lt 25
         let covered = 0
       end
-      if margin lt least
-        let least = margin
+      if margin_ps lt least_ps
+        let least_ps = margin_ps
       end
-      let setup_ps = floor(setup * 1e12 + 0.5)
-      let offset_ps = floor(detect * 1e12 + 0.5)
-      let margin_ps = floor(margin * 1e12 + 0.5)
       echo "{$edge}_{$dname}_{$ckname}_setup_ps = $&setup_ps"
       echo "{$edge}_{$dname}_{$ckname}_offset_ps = $&offset_ps"
       echo "{$edge}_{$dname}_{$ckname}_margin_ps = $&margin_ps"
@@ -222,7 +221,6 @@ foreach rising 1 0
   end
 end
 
-let least_ps = floor(least * 1e12 + 0.5)
 echo "least_margin_ps = $&least_ps"
 echo "covered = $&covered"
 .endc

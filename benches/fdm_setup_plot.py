@@ -7,8 +7,8 @@ from ubslack import benchlog
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 COLOURS = ["#1f5fa8", "#c0392b"]
 EDGES = {"rise": "D rising", "fall": "D falling"}
-D_SLEWS = {"sharp": "D 0.01 ns", "slow": "D 1.5 ns"}
-CK_SLEWS = {"ckfast": "CK 0.05 ns", "ckslow": "CK 0.3 ns"}
+D_SLEWS = {"sharp": "at 0.01 ns", "slow": "at 1.5 ns"}
+CK_SLEWS = {"ckfast": "CK at 0.05 ns", "ckslow": "CK at 0.3 ns"}
 CASES = [(edge, d, ck) for edge in EDGES for d in D_SLEWS for ck in CK_SLEWS]
 WIDTH, ROW = 720, 15
 LEFT, RIGHT, TOP, BOTTOM = 190, 20, 20, 75
@@ -28,7 +28,7 @@ def boundaries(log):
 def plot(series):
     values = [value for corner in series.values() for pair in corner.values() for value in pair]
     low = GRID_PS * math.floor(min(0, min(values)) / GRID_PS)
-    high = GRID_PS * math.ceil(max(values) / GRID_PS)
+    high = GRID_PS * math.ceil((max(values) + GRID_PS / 2) / GRID_PS)
     rows = len(CASES) * (len(series) + 1)
     height = TOP + ROW * rows + BOTTOM
     inner_width = WIDTH - LEFT - RIGHT
@@ -61,7 +61,7 @@ def plot(series):
         edge, d, ck = case
         first = index * (len(series) + 1)
         lines.append(f'<text x="{LEFT - 8}" y="{y(first + 0.5) + 4:.1f}" text-anchor="end">'
-                     f'{EDGES[edge]}, {D_SLEWS[d]}, {CK_SLEWS[ck]}</text>')
+                     f"{EDGES[edge]} {D_SLEWS[d]}, {CK_SLEWS[ck]}</text>")
         for slot, (corner, cases) in enumerate(series.items()):
             colour = COLOURS[slot % len(COLOURS)]
             setup, offset = cases[case]

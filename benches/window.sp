@@ -39,10 +39,12 @@ let d0_fall = 0
 * DN's change in each case, from the opening edge, both at half supply
 * The outside cases change DN 0.5 ns before the opening edge and 0.5 ns after the closing edge.
 * Each level of DN must last a while into the phase to flip INTA or INTB against its keeper, so the
-* window on DN lies within the phase, and a quarter of a phase clears it at both corners.
+* window on DN lies within the phase, and a quarter of a phase clears it at both corners. The
+* first stage runs from ckd, two inverters behind CK, so the window on DN opens up to 0.5 ns
+* after the clock edge at ss_100C_1v60, and the inside cases change DN 0.8 and 1.2 ns after it.
 let positions = vector(4) * 0
-let positions[0] = 0.4n
-let positions[1] = 0.8n
+let positions[0] = 0.8n
+let positions[1] = 1.2n
 let positions[2] = -0.5n
 let positions[3] = phase + 0.5n
 

@@ -123,10 +123,50 @@ The second round of "Design review of the plan" raised R15 to R19, after pin acc
      - The layout of ub_tms_1 extends the patch to the layout source and rebuilds only ub_tms_1 in the fault's copy.
      - The layout of ub_tms_1, which extends ``tests/faults/keeper_inta.patch`` to the layout source. Until then the patch changes the schematic only and says so in its first lines.
 
+Fourth round
+------------
+
+The fourth round of "Design review of the plan" raised R24 to R28, after a sweep study on the schematic showed that D0's length alone does not close forward-mode coverage and the flip-flop moved onto D0's shared stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - A four-high stack as D0's last stage drives DN with about a quarter of an inverter's current, and at ss its slow edge failed table1, window and errhold.
+     - high
+     - DN is driven by a plain inverter. The four-high stack sits between an inverter after d2 and the DN inverter, and the clock pair ckb and ckd drives every clocked device, so that a slow CK moves the flip-flop and the window together.
+     - fdm_setup_covered at both corners on the schematic, every margin at least 25 ps, and table1, window and errhold at both corners on the schematic (doc/ub_tms_1.md).
+   * - R25
+     - The circuit that covers has 80 devices, which at 1.18 devices a site would need 67.8 sites against the 58 of two halves.
+     - high
+     - The split counts columns, diffusion breaks and middle-rail crossings for each half, 29 sites each by columns, with the mode inverter moved to the detector half. A drawn half that comes out wider is cut in the order that the layout work sets, and the benches run again.
+     - The split table in doc/ub_tms_1.md, and then the drawn widths in tms_width (not yet built).
+   * - R26
+     - Feeding the master from the D pin again leaves margins within a sweep step of zero at ss, so that fault might not be caught.
+     - medium
+     - The coverage fault cuts D0 after d2 to one minimum inverter, so that the window opens after the master has closed.
+     - ``tests/faults/fdm_d0_cut.patch`` in signoff's faults, under which fdm_setup_covered fails at both corners.
+   * - R27
+     - A fine sweep of 8 cases at 2 corners, run again in the fault's copy, would fill the sign-off stage.
+     - medium
+     - The bench checks 71 points 20 ps apart in each case and bisects each boundary twice, to 5 ps. It moves its sources with ``alter`` in one ngspice session, so the models are read once a corner.
+     - The bench's time in the sign-off stage's wall time, which CI prints.
+   * - R28
+     - In the block in FDM, P[0] settles inside the high phase that launched it, so ERR[0] rises on correct data.
+     - medium
+     - The block's function test runs in BDM, and FDM in the block stays under block:fdm_hold in ``signoff/pending``.
+     - The Icarus function test of ub_mulmon with ERR low throughout in BDM (not yet built).
+
 Later cases
 -----------
 
-A second reading of the plan raised four cases. Each concerns a part that is not built yet, so none has been simulated. The rule each case calls for is written into that part's row in ``signoff/pending``, and the check that will show it is listed there as a bench or block step.
+A second reading of the plan raised four cases. C1 is covered by the fdm_setup bench and its fault. The others concern parts that are not built yet, so none of them has been simulated. The rule each of them calls for is written into that part's row in ``signoff/pending``, and the check that will show it is listed there as a bench or block step.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +179,7 @@ A second reading of the plan raised four cases. Each concerns a part that is not
    * - C1
      - In FDM with RN_ERR high, a D edge that misses the flip-flop's setup time can reach DN too late to show two levels in the high phase, so Q is wrong and ERR stays low.
      - The FDM detection offset exceeds setup for both D edges at every corner and slew.
-     - bench:fdm_setup, a fine sweep of D across the CK rise where every point gives a correct Q or ERR high (not yet built).
+     - The fdm_setup bench, whose fdm_setup_covered is 1 at tt_025C_1v80 and ss_100C_1v60 on the schematic with every margin of offset over setup at least 25 ps, and the coverage fault ``tests/faults/fdm_d0_cut.patch``, under which it fails (doc/ub_tms_1.md, "Forward-mode coverage").
    * - C2
      - In the block in FDM at a long period, short paths such as P[0] settle inside the window that the same edge opens, so ERR fires on correct data.
      - An FDM high phase is chosen and the least delay to every TMS D pin is constrained beyond it at the fast corner.

@@ -4,7 +4,9 @@
 
 ub_tms_1 is the timing-monitoring sequential of the library, after the TMS paper ("A Timing-Monitoring Sequential for Forward and Backward Error-Detection in 28 nm FD-SOI", section II). It is a D flip-flop with asynchronous clear and a two-stage dynamic error detector. The detector flags a transition of D inside a detection window, which is the high phase of CK in forward-detection mode (FDM, M low) or the low phase in backward-detection mode (BDM, M high). The error flag ERR is sticky until RN_ERR is taken low.
 
-The flip-flop samples D on the rising edge of CK and holds Q at 0 while RN is low. The detector sees DN, the output of the inverting delay line D0. D0 shifts the window earlier by its own delay, the detection offset, so that an edge of D just before the clock edge that opens the window is still seen inside it, and an edge in the last D0 delay of the phase is not.
+The flip-flop samples D on the rising edge of CK and holds Q at 0 while RN is low. The detector sees DN, the output of the inverting delay line D0. D0 shifts the window earlier, so that an edge of D just before the clock edge that opens the window is still seen inside it, and an edge late in the phase is not. The shift of the window's opening edge is the detection offset.
+
+The flip-flop takes D from d2, the output of D0's second stage, rather than from the pin, so that one stage turns a slow D into a sharp edge for the flip-flop and the detector alike. Every clocked device of the flip-flop and the detector is driven by the local pair ckb and ckd, never by CK itself, so that a slow CK moves the flip-flop's capture and the window's opening together. The stages of D0 after d2 set how far the offset reaches ahead of the flip-flop's setup time.
 
 The first stage drives the dynamic nodes INTA and INTB from CK, M and DN. The second stage discharges the dynamic node ERR_N through a foot gated by RN_ERR when INTA and INTB show that D took both levels within one window. ERR_N is precharged only while RN_ERR is low, and ERR is its inverse. Keepers hold INTA, INTB and ERR_N while their networks float.
 
@@ -77,16 +79,20 @@ Every device has L = 0.15 um. All nfets are sky130_fd_pr__nfet_01v8 and all pfet
 
 | group | devices | W |
 |---|---|---|
-| clock and mode inverters (ckb, mb) | 4 | 0.42 um |
+| clock pair and mode inverter (ckb, ckd, mb) | 6 | 0.42 um |
 | flip-flop: master transmission gate, clear NAND and clocked feedback inverter, slave transmission gate, Q inverter, clear NAND and feedback transmission gate | 20 | 0.42 um |
-| D0, three inverters | 6 | 0.42 um |
+| D0, first inverter (d1) | 2 | nfet 0.42 um, pfet 1.0 um |
+| D0, second inverter (d2), which also feeds the master | 2 | nfet 0.65 um, pfet 1.0 um |
+| D0 after d2: an inverter (d3), a four-high stack (d4) and the DN inverter | 12 | 0.42 um |
 | first stage, INTA and INTB | 12 | nfets 0.65 um, pfets 1.0 um |
 | keepers of INTA and INTB | 14 | 0.42 um |
 | second stage, two discharge paths, foot and precharge | 8 | nfets 0.65 um, precharge pfet 0.42 um |
 | ERR driver and ERR_N keeper | 4 | 0.42 um |
-| total | 68 | |
+| total | 80 | |
 
-The clock inverter serves the flip-flop and INTB's networks, and the mode inverter serves INTB's networks and the FDM discharge path. The forward inverters of the INTA and INTB keepers give the inverted nodes that the discharge paths use, and ERR's driver is the forward inverter of the ERR_N keeper.
+ckb is CK inverted and ckd is ckb inverted. The pair serves the flip-flop, both first-stage networks and the clocked devices of the INTA and INTB keepers. The mode inverter serves INTB's networks and the FDM discharge path. The forward inverters of the INTA and INTB keepers give the inverted nodes that the discharge paths use, and ERR's driver is the forward inverter of the ERR_N keeper.
+
+The wide pfet of D0's first inverter raises its switching point towards half the supply, which cuts the setup time for a slow falling D. The wide second inverter drives the master transmission gate and the third inverter with a sharp edge. The four-high stack gives the most delay for its columns, and DN is driven by a plain inverter so that its edge stays sharp.
 
 ### Keepers
 
@@ -147,20 +153,25 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 
 | group | half | devices | columns | nfet alone |
 |---|---|---|---|---|
-| clock and mode inverters | flip-flop | 4 | 2 | 0 |
+| clock pair (ckb, ckd) | flip-flop | 4 | 2 | 0 |
 | flip-flop | flip-flop | 20 | 10 | 0 |
-| D0 | flip-flop | 6 | 3 | 0 |
+| D0 | flip-flop | 16 | 8 | 0 |
 | ERR driver and ERR_N keeper | flip-flop | 4 | 2 | 0 |
+| mode inverter (mb) | detector | 2 | 1 | 0 |
 | first stage | detector | 12 | 6 | 0 |
 | keepers of INTA and INTB | detector | 14 | 10 | 6 |
 | second stage | detector | 8 | 7 | 6 |
 
-| half | devices | sites at 1.18 devices a site | columns | sites by columns |
-|---|---|---|---|---|
-| flip-flop | 34 | 28.8 | 17 | 23 |
-| detector | 34 | 28.8 | 23 | 28 |
+| half | devices | sites at 1.18 devices a site | columns | diffusion breaks | sites by columns |
+|---|---|---|---|---|---|
+| flip-flop | 44 | 37.3 | 22 | 5 | 29 |
+| detector | 36 | 30.5 | 24 | 3 | 29 |
 
-The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, with four breaks in the flip-flop half and three in the detector half, and one site for the cell's edges. Both estimates fit 29 sites a half, the first with no room to spare, so the device count is a figure of the design and a device is added only where a bench at the slow corner shows that it must be. The nets that cross between the halves are CK, ckb, M, mb, DN, ERR_N and the foot of the second stage.
+The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, and one site for the cell's edges, and rounds up. D0 adds one break to the flip-flop half, since its inverters pair up on shared supply diffusion as d1 with d2, d3 with the stack, and DN's inverter with ERR's driver. The mode inverter moved to the detector half, which alone uses M and mb.
+
+Both halves fit 29 sites by columns with nothing to spare, and neither fits by the density of the recorded flip-flop, which the 80 devices exceed by 9.8 sites in all. The halves are therefore to be drawn at least as densely as one column a site plus breaks. If a drawn half comes out wider, the circuit is cut in the order that the layout work sets, and the benches run again.
+
+Five nets cross the middle rail: ckb, ckd, DN, ERR_N and the foot of the second stage. CK, M and mb no longer cross, since CK drives only the clock inverter and the mode inverter sits with its loads. The estimate gives the crossings no columns of their own, which the drawn halves will settle.
 
 ## Benches on the schematic
 
@@ -199,7 +210,34 @@ The figures are from `signoff sim signoff/ubslack.toml window --schematic` at ea
 
 A D edge just before the opening edge is not seen. The old level of DN has to last long enough into the phase to flip INTA or INTB against its keeper, and D0, three minimum inverters, delays D less than that. The window therefore opens after the clock edge rather than before it, and the detection offset of this circuit is negative.
 
-This matters for forward-mode setup (C1), where a D edge that misses the flip-flop's setup time must still set ERR. The fdm_setup bench, which comes with the keepers' benches, measures the offset against setup at both corners and sizes D0, and D0 will grow. Each further pair of D0 inverters costs two columns in the flip-flop half. That half has room for four more inverters by columns (27 of 29 sites), while the estimate by density, already at 28.8 sites a half, would pass 29. The growth of D0 is therefore to be paid for by a denser drawing than the flip-flop of the record, or by devices saved elsewhere.
+## Forward-mode coverage
+
+In FDM every D edge must give either the new Q or a raised ERR. The fdm_setup bench (`benches/fdm_setup.sp`) sweeps one D edge across the CK rise with M low and RN_ERR high, for both edges of D, D slews of 0.01 and 1.5 ns and CK slews of 0.05 and 0.3 ns, 20% to 80%. Each case checks 71 points 20 ps apart, from 1 ns before the CK rise to 0.4 ns after it, and then bisects each boundary twice, to 5 ps. Setup is the latest D edge with Q right and the offset the earliest with ERR high, both in ps before the CK rise at half supply, and the margin is the offset less the setup. The bench prints covered as 1 where every point of every case gives Q right or ERR high and every margin is at least 25 ps, and the project's row fdm_setup_covered requires it at both corners.
+
+CK's max_transition in ub_tms_1's Liberty is 0.3 ns, the slowest CK slew that the bench covers.
+
+The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit 02bbf01, in ps.
+
+| D edge | D slew (ns) | CK slew (ns) | setup, tt | offset, tt | margin, tt | setup, ss | offset, ss | margin, ss |
+|---|---|---|---|---|---|---|---|---|
+| rising | 0.01 | 0.05 | 35 | 95 | 60 | 55 | 185 | 130 |
+| rising | 0.01 | 0.3 | -30 | 20 | 50 | -40 | 75 | 115 |
+| rising | 1.5 | 0.05 | 115 | 185 | 70 | 320 | 450 | 130 |
+| rising | 1.5 | 0.3 | 60 | 105 | 45 | 230 | 345 | 115 |
+| falling | 0.01 | 0.05 | 55 | 110 | 55 | 85 | 210 | 125 |
+| falling | 0.01 | 0.3 | 20 | 50 | 30 | 20 | 110 | 90 |
+| falling | 1.5 | 0.05 | 365 | 425 | 60 | 475 | 600 | 125 |
+| falling | 1.5 | 0.3 | 330 | 360 | 30 | 410 | 500 | 90 |
+
+![Setup and offset of each case at both corners](fdm_setup.svg)
+
+`python benches/fdm_setup_plot.py RUN` draws the plot from a signoff run's fdm_setup logs. Every point is covered at both corners, and the least margin is 30 ps at tt_025C_1v80 and 90 ps at ss_100C_1v60, both for a falling D with CK at 0.3 ns.
+
+Setup and offset move together with the D slew, since the flip-flop and the detector both take D from d2. D0's first inverter switches below half the supply even with its wide pfet, so a 1.5 ns D moves both later by about 80 ps for a rising D and about 310 ps for a falling D at tt. A CK at 0.3 ns moves both earlier by 35 to 65 ps at tt, because ckb and ckd switch before CK reaches half the supply, and takes up to 35 ps off the margin. The slow corner stretches D0's stages after d2, the four-high stack most, more than it stretches setup, so every margin is larger at ss than at tt.
+
+A four-high stack was chosen over a three-high one, which saves two devices but not a column, because the three-high stack left the falling-D cases short of the 25 ps margin at tt in runs of this bench on a copy of the schematic. Without the clock pair, a CK at 0.3 ns opened INTA's window late, since INTA's pull-up and pull-down then both conducted on the CK ramp, and the rising-D cases missed points.
+
+The coverage fault, `tests/faults/fdm_d0_cut.patch`, cuts D0 after d2 to one minimum inverter. The window then opens after the master has closed, and fdm_setup_covered fails under it.
 
 ## Against the kit's flip-flop
 
