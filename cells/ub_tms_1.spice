@@ -2,10 +2,10 @@
 
 * clock pair and mode inverter, shared by the flip-flop and the detector; every clocked device
 * takes ckb or ckd, never CK, so that a slow CK moves the master and the window together
-XMCKN ckb CK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMCKP ckb CK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMCDN ckd ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMCDP ckd ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMCKN ckb CK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCKP ckb CK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMCDN ckd ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCDP ckd ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMMN mb M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMMP mb M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
@@ -24,8 +24,8 @@ XMF4 mf2 ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave latch, transparent while CK is high, cleared through its nand
 XMT2N m2 ckd s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMT2P m2 ckb s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMQN Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMQP Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMQN Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMQP Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMS1 sf Q sa VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMS2 sa RN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMS3 sf Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
