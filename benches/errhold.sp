@@ -26,14 +26,14 @@ let period = 8n
 let edge = 50p
 
 * RN_ERR removal after the closing edge of the window, from CK to RN_ERR at half supply.
-* The schematic resets INTA and INTB at most 275 ps after the closing edge at tt_025C_1v80 and
-* 436 ps at ss_100C_1v60, both in FDM. The limit adds half of that, rounded up to 10 ps.
+* The schematic resets INTA and INTB at most 191 ps after the closing edge at tt_025C_1v80 and
+* 273 ps at ss_100C_1v60, both in FDM. The limit adds half of that, rounded up to 10 ps.
 let release = 0
 if abs(high - 1.8) < 1m
-  let release = 420p
+  let release = 290p
 end
 if abs(high - 1.6) < 1m
-  let release = 660p
+  let release = 410p
 end
 
 * Each cycle starts with the low phase, so CK rises 4 ns into it and falls at its end.

@@ -79,8 +79,10 @@ Every device has L = 0.15 um. All nfets are sky130_fd_pr__nfet_01v8 and all pfet
 
 | group | devices | W |
 |---|---|---|
-| clock pair and mode inverter (ckb, ckd, mb) | 6 | 0.42 um |
-| flip-flop: master transmission gate, clear NAND and clocked feedback inverter, slave transmission gate, Q inverter, clear NAND and feedback transmission gate | 20 | 0.42 um |
+| clock pair (ckb, ckd) | 4 | nfets 0.65 um, pfets 1.0 um |
+| mode inverter (mb) | 2 | 0.42 um |
+| flip-flop: master transmission gate, clear NAND and clocked feedback inverter, slave transmission gate, clear NAND and feedback transmission gate | 18 | 0.42 um |
+| Q inverter | 2 | nfet 0.65 um, pfet 1.0 um |
 | D0, first inverter (d1) | 2 | nfet 0.42 um, pfet 1.0 um |
 | D0, second inverter (d2), which also feeds the master | 2 | nfet 0.65 um, pfet 1.0 um |
 | D0 after d2: an inverter (d3), a four-high stack (d4) and the DN inverter | 12 | 0.42 um |
@@ -92,7 +94,7 @@ Every device has L = 0.15 um. All nfets are sky130_fd_pr__nfet_01v8 and all pfet
 
 ckb is CK inverted and ckd is ckb inverted. The pair serves the flip-flop, both first-stage networks and the clocked devices of the INTA and INTB keepers. The mode inverter serves INTB's networks and the FDM discharge path. The forward inverters of the INTA and INTB keepers give the inverted nodes that the discharge paths use, and ERR's driver is the forward inverter of the ERR_N keeper.
 
-The wide pfet of D0's first inverter raises its switching point towards half the supply, which cuts the setup time for a slow falling D. The wide second inverter drives the master transmission gate and the third inverter with a sharp edge. The four-high stack gives the most delay for its columns, and DN is driven by a plain inverter so that its edge stays sharp.
+The clock pair and the Q inverter have the widths of the kit's single-drive outputs. ckd drives 3.8 um of gate and ckb 5.4 um, too much for a minimum inverter ahead of the clock-to-Q path. The wide pfet of D0's first inverter raises its switching point towards half the supply, which cuts the setup time for a slow falling D. The wide second inverter drives the master transmission gate and the third inverter with a sharp edge. The four-high stack gives the most delay for its columns, and DN is driven by a plain inverter so that its edge stays sharp.
 
 ### Keepers
 
