@@ -218,26 +218,28 @@ In FDM every D edge must give either the new Q or a raised ERR. The fdm_setup be
 
 CK's max_transition in ub_tms_1's Liberty is 0.3 ns, the slowest CK slew that the bench covers.
 
-The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit 02bbf01, in ps.
+The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit 5f84fb3, in ps.
 
 | D edge | D slew (ns) | CK slew (ns) | setup, tt | offset, tt | margin, tt | setup, ss | offset, ss | margin, ss |
 |---|---|---|---|---|---|---|---|---|
-| rising | 0.01 | 0.05 | 35 | 95 | 60 | 55 | 185 | 130 |
-| rising | 0.01 | 0.3 | -30 | 20 | 50 | -40 | 75 | 115 |
-| rising | 1.5 | 0.05 | 115 | 185 | 70 | 320 | 450 | 130 |
-| rising | 1.5 | 0.3 | 60 | 105 | 45 | 230 | 345 | 115 |
-| falling | 0.01 | 0.05 | 55 | 110 | 55 | 85 | 210 | 125 |
-| falling | 0.01 | 0.3 | 20 | 50 | 30 | 20 | 110 | 90 |
-| falling | 1.5 | 0.05 | 365 | 425 | 60 | 475 | 600 | 125 |
-| falling | 1.5 | 0.3 | 330 | 360 | 30 | 410 | 500 | 90 |
+| rising | 0.01 | 0.05 | 50 | 175 | 125 | 95 | 340 | 245 |
+| rising | 0.01 | 0.3 | 5 | 115 | 110 | 20 | 240 | 220 |
+| rising | 1.5 | 0.05 | 145 | 260 | 115 | 365 | 605 | 240 |
+| rising | 1.5 | 0.3 | 100 | 200 | 100 | 290 | 515 | 225 |
+| falling | 0.01 | 0.05 | 60 | 125 | 65 | 90 | 230 | 140 |
+| falling | 0.01 | 0.3 | 30 | 70 | 40 | 45 | 145 | 100 |
+| falling | 1.5 | 0.05 | 370 | 435 | 65 | 480 | 620 | 140 |
+| falling | 1.5 | 0.3 | 345 | 380 | 35 | 435 | 535 | 100 |
 
 ![Setup and offset of each case at both corners](fdm_setup.svg)
 
-`python benches/fdm_setup_plot.py RUN` draws the plot from a signoff run's fdm_setup logs. Every point is covered at both corners, and the least margin is 30 ps at tt_025C_1v80 and 90 ps at ss_100C_1v60, both for a falling D with CK at 0.3 ns.
+`python benches/fdm_setup_plot.py RUN` draws the plot from a signoff run's fdm_setup logs. Every point is covered at both corners, and the least margin is 35 ps at tt_025C_1v80 and 100 ps at ss_100C_1v60, both for a falling D with CK at 0.3 ns.
 
-Setup and offset move together with the D slew, since the flip-flop and the detector both take D from d2. D0's first inverter switches below half the supply even with its wide pfet, so a 1.5 ns D moves both later by about 80 ps for a rising D and about 310 ps for a falling D at tt. A CK at 0.3 ns moves both earlier by 35 to 65 ps at tt, because ckb and ckd switch before CK reaches half the supply, and takes up to 35 ps off the margin. The slow corner stretches D0's stages after d2, the four-high stack most, more than it stretches setup, so every margin is larger at ss than at tt.
+Setup and offset move together with the D slew, since the flip-flop and the detector both take D from d2. A 1.5 ns D raises both by about 90 ps for a rising D and about 310 ps for a falling D at tt, since D0's first inverter follows a slow ramp slowly, most of all a falling one, whose switching point lies below half the supply even with the inverter's wide pfet. A CK at 0.3 ns delays ckb and ckd further behind CK's half-supply point, which moves the capture and the window's opening later together. Setup and offset then both fall, by 25 to 60 ps at tt, and the margin by up to 30 ps. The slow corner stretches D0's stages after d2, the four-high stack most, more than it stretches setup, so every margin is larger at ss than at tt.
 
-A four-high stack was chosen over a three-high one, which saves two devices but not a column, because the three-high stack left the falling-D cases short of the 25 ps margin at tt in runs of this bench on a copy of the schematic. Without the clock pair, a CK at 0.3 ns opened INTA's window late, since INTA's pull-up and pull-down then both conducted on the CK ramp, and the rising-D cases missed points.
+The window bench measures D0's delay from D to DN in its own run. On commit 5f84fb3 it is 397 ps for a rising D and 344 ps for a falling D at tt_025C_1v80, and 683 and 563 ps at ss_100C_1v60. The window on DN opens after ckd's edge and the time that DN's old level needs to flip INTA or INTB, so the offset is the smaller part of D0's delay.
+
+A four-high stack was chosen over a three-high one, which saves two devices but not a column, because the three-high stack left the falling-D cases short of the 25 ps margin at tt in runs of this bench on a copy of the schematic. Without the clock pair, a CK at 0.3 ns opened INTA's window late, since INTA's pull-up and pull-down then both conducted on the CK ramp, and the rising-D cases missed points. With both clock inverters at minimum width the margins were smaller and clock-to-Q longer.
 
 The coverage fault, `tests/faults/fdm_d0_cut.patch`, cuts D0 after d2 to one minimum inverter. The window then opens after the master has closed, and fdm_setup_covered fails under it.
 
