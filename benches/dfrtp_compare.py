@@ -17,10 +17,14 @@ KIT_LIBERTY = KIT / 'lib' / f'sky130_fd_sc_hd__{CORNER}.lib'
 KIT_NETLIST = KIT / 'spice' / 'sky130_fd_sc_hd.spice'
 FLOP = 'sky130_fd_sc_hd__dfrtp_1'
 
-# the middle of the kit's 7 by 7 clock-to-Q tables
+# the middle of the kit's 7 by 7 clock-to-Q tables and of its 3 by 3 setup tables
 POINT = 3
+SETUP_POINT = 1
+SETUP_SIZE = 3
+RESOLUTION_PS = 1.0
 
 CELLS = ['tms', 'ff']
+EDGES = ['rise', 'fall']
 STATES = [(data, level) for data in (0, 1) for level in (0, 1)]
 RAIL_FRACTION = 0.1
 
@@ -96,7 +100,7 @@ def kit_figures(library, corner):
     for name in ('input_threshold_pct_rise', 'input_threshold_pct_fall', 'output_threshold_pct_rise', 'output_threshold_pct_fall'):
         if number(library, name) != 50:
             raise CompareError(f'the kit Liberty has {name} {number(library, name)}, and the deck measures at 50%')
-    derate = number(library, 'slew_derate_from_library')
+    ramp_per_slew = number(library, 'slew_derate_from_library') * 100 / (upper - lower)
 
     cell = library.get_group('cell', FLOP)
     output = cell.get_group('pin', 'Q')
@@ -104,7 +108,7 @@ def kit_figures(library, corner):
     rise = clock.get_group('cell_rise')
     slew = rise.get_array('index_1')[0][POINT]
     load = rise.get_array('index_2')[0][POINT]
-    figures = {'slew': slew, 'load': load, 'ramp': slew * derate * 100 / (upper - lower)}
+    figures = {'slew': slew, 'load': load, 'ramp': slew * ramp_per_slew}
     for edge in ('rise', 'fall'):
         table = clock.get_group(f'cell_{edge}')
         if not same(table.get_array('index_1')[0][POINT], slew) or not same(table.get_array('index_2')[0][POINT], load):
@@ -141,6 +145,41 @@ def kit_figures(library, corner):
     figures['idle_energy_fj'] = internal('CLK')
     figures['toggle_energy_fj'] = (figures['idle_energy_fj'] + internal('D') / 2 + internal('Q', 'CLK') / 2
                                    + load * 1e-12 * vdd ** 2 / 2 * 1e15)
+
+    figures.update(kit_setup(library))
+    figures['setup_ck_ramp'] = figures['setup_ck_slew'] * ramp_per_slew
+    figures['setup_d_ramp'] = figures['setup_d_slew'] * ramp_per_slew
+    return figures
+
+
+def kit_setup(library):
+    cell = one(library.get_groups('cell', FLOP), f'cells {FLOP}')
+    data = one(cell.get_groups('pin', 'D'), 'pins D')
+    arc = one([t for t in data.get_groups('timing') if unquote(t['timing_type']) == 'setup_rising'], 'setup arcs of D')
+    if unquote(arc['related_pin']) != 'CLK':
+        raise CompareError(f'the setup of D is related to {unquote(arc["related_pin"])}, not CLK')
+
+    # the kit's own criterion for a setup violation, a push-out of clock-to-Q
+    if 'violation_delay_degrade_pct' not in arc:
+        raise CompareError('the setup arc of D gives no violation_delay_degrade_pct')
+    figures = {'degrade': float(arc['violation_delay_degrade_pct']) / 100}
+
+    for edge in EDGES:
+        table = one(arc.get_groups(f'{edge}_constraint'), f'{edge}_constraint tables of D')
+        template = one(library.get_groups('lu_table_template', unquote(table.args[0])), f'templates {table.args[0]}')
+        variables = [unquote(template[name]) if name in template else None for name in ('variable_1', 'variable_2')]
+        if variables != ['related_pin_transition', 'constrained_pin_transition']:
+            raise CompareError(f'the {edge}_constraint table of D is indexed by {variables}')
+        values = table.get_array('values')
+        slews = [table.get_array(index)[0] for index in ('index_1', 'index_2')]
+        if values.shape != (SETUP_SIZE, SETUP_SIZE) or any(len(s) != SETUP_SIZE for s in slews):
+            raise CompareError(f'the {edge}_constraint table of D is {values.shape}, not {SETUP_SIZE} by {SETUP_SIZE}')
+        ck_slew, d_slew = (s[SETUP_POINT] for s in slews)
+        if edge == EDGES[0]:
+            figures.update(setup_ck_slew=ck_slew, setup_d_slew=d_slew)
+        elif not same(ck_slew, figures['setup_ck_slew']) or not same(d_slew, figures['setup_d_slew']):
+            raise CompareError(f'the {edge}_constraint table of D has other slews')
+        figures[f'setup_{edge}_ps'] = values[SETUP_POINT][SETUP_POINT] * 1000
     return figures
 
 
@@ -148,6 +187,8 @@ def deck_text(corner, kit):
     lines = DECK.read_text().splitlines()
     header = ngspice.header(corner, [CELL, kit_path(KIT_NETLIST)])
     header.append(f'.param vdd = {corner["vdd"]} ramp = {kit["ramp"]:.6g}n load = {kit["load"]:.6g}p')
+    header.append(f'.param setup_ck_ramp = {kit["setup_ck_ramp"]:.6g}n setup_d_ramp = {kit["setup_d_ramp"]:.6g}n '
+                  f'degrade = {kit["degrade"]:.6g}')
     return '\n'.join(lines[:1] + header + lines[1:]) + '\n'
 
 
@@ -184,10 +225,48 @@ def simulated(log, vdd):
     return found
 
 
+def setup_time(trials, degrade, name):
+    if len(trials) < 3:
+        raise CompareError(f'the deck gives {len(trials)} setup trials for {name}, too few to bisect')
+    if any(len(trial) != 3 or trial[1] not in (0, 1) for trial in trials):
+        raise CompareError(f'a setup trial of {name} is garbled')
+    (longest, taken, reference), (shortest, _, _) = trials[:2]
+    if not taken or reference <= 0:
+        raise CompareError(f'{name} did not take D with the long setup of {longest:g} ps')
+
+    # the deck judges each trial the same way to steer its bisection
+    limit = (1 + degrade) * reference
+    verdicts = [(setup, bool(taken) and delay <= limit) for setup, taken, delay in trials]
+    passed = [setup for setup, good in verdicts if good]
+    failed = [setup for setup, good in verdicts if not good]
+    if shortest not in failed:
+        raise CompareError(f'{name} took D within the criterion with the short setup of {shortest:g} ps')
+    setup, latest = min(passed), max(failed)
+    if latest >= setup:
+        raise CompareError(f'{name} failed at a setup of {latest:g} ps but passed at {setup:g} ps')
+    if setup - latest > RESOLUTION_PS:
+        raise CompareError(f'the setup of {name} is bracketed to {setup - latest:.3g} ps, not {RESOLUTION_PS:g} ps')
+    return setup, reference
+
+
+def setups(log, degrade):
+    found = {}
+    for cell in CELLS:
+        for edge in EDGES:
+            name = f'setup_{cell}_{edge}'
+            setup, reference = setup_time(ngspice.records(log, name), degrade, name)
+            found[f'{cell}_setup_{edge}_ps'] = setup
+            found[f'{cell}_overhead_{edge}_ps'] = setup + reference
+    return found
+
+
 def table(found, kit, corner):
     rows = [('clock-to-Q, Q rising (ps)', 'rise_ps'), ('clock-to-Q, Q falling (ps)', 'fall_ps'),
             ('leakage (pW)', 'leakage_pw'), ('energy per cycle, D idle (fJ)', 'idle_energy_fj'),
-            ('energy per cycle, D toggling (fJ)', 'toggle_energy_fj')]
+            ('energy per cycle, D toggling (fJ)', 'toggle_energy_fj'),
+            ('setup, D rising (ps)', 'setup_rise_ps'), ('setup, D falling (ps)', 'setup_fall_ps'),
+            ('sequencing overhead, D rising (ps)', 'overhead_rise_ps'),
+            ('sequencing overhead, D falling (ps)', 'overhead_fall_ps')]
     lines = [f'{corner["name"]}, CK slew {kit["slew"] * 1000:.1f} ps (20% to 80%), Q load {kit["load"] * 1000:.2f} fF, '
              f'clock period {found["period_ns"]:g} ns, energy over {found["cycles"]:g} cycles, ub_tms_1 in FDM',
              '',
@@ -195,9 +274,16 @@ def table(found, kit, corner):
              '|---|---|---|---|---|']
     for label, name in rows:
         tms, flop = found[f'tms_{name}'], found[f'ff_{name}']
-        lines.append(f'| {label} | {tms:.1f} | {flop:.1f} | {tms / flop:.2f} | {kit[name]:.1f} |')
+        liberty = f'{kit[name]:.1f}' if name in kit else ''
+        lines.append(f'| {label} | {tms:.1f} | {flop:.1f} | {tms / flop:.2f} | {liberty} |')
     lines += ['', 'The kit Liberty\'s energy is the internal energy of CLK each cycle, and with D toggling also half the '
-              'rise and fall energies of D and Q and half of CV2 for the load.']
+              'rise and fall energies of D and Q and half of CV2 for the load.',
+              '',
+              f'Setup and sequencing overhead are at a CK slew of {kit["setup_ck_slew"] * 1000:.0f} ps and a D slew of '
+              f'{kit["setup_d_slew"] * 1000:.0f} ps, the middle of the kit\'s setup tables. Setup is the latest D edge '
+              f'for which clock-to-Q stays within {kit["degrade"] * 100:g}% of its value with a long setup, the kit '
+              'Liberty\'s violation_delay_degrade_pct, and the overhead adds that long-setup clock-to-Q, '
+              'with Q following D.']
     return '\n'.join(lines)
 
 
@@ -210,7 +296,7 @@ def main():
         corner = characterise.corners()[CORNER]
         kit = kit_figures(kit_library(kit_path(KIT_LIBERTY)), corner)
         log = ngspice.run(deck_text(corner, kit), arguments.folder)
-        found = simulated(log, corner['vdd'])
+        found = simulated(log, corner['vdd']) | setups(log, kit['degrade'])
     except (CompareError, ngspice.SimulationError, benchlog.BenchLogError, characterise.CharacterisationError) as error:
         sys.exit(f'dfrtp_compare: {error}')
     print(table(found, kit, corner))
