@@ -10,6 +10,7 @@ ub_tms_1 against sky130_fd_sc_hd__dfrtp_1, clock-to-Q, leakage, energy per cycle
 .csparam start = {start}
 .csparam cycles = {cycles}
 
+* setup runs, the edges of their clock and the limits and halvings of the bisection
 .param first_edge = 1.5n
 .param falling_edge = 2.5n
 .param setup_edge = 5.5n

@@ -194,7 +194,11 @@ This matters for forward-mode setup (C1), where a D edge that misses the flip-fl
 
 ## Against the kit's flip-flop
 
-`python benches/dfrtp_compare.py` simulates ub_tms_1 from its schematic and sky130_fd_sc_hd__dfrtp_1 from the kit's own SPICE netlist in one ngspice deck at tt_025C_1v80, so that schematic meets schematic. The clock-to-Q delays are taken at the middle point of dfrtp_1's Liberty table, an input slew of 122.5 ps and a load of 9.35 fF. Leakage is the mean over the four states of D and Q with CK low and the clears high. The energy per cycle is drawn from the supply over 8 cycles of a 5 ns clock, with D still or toggling once a cycle in the low phase of CK, and ub_tms_1 in FDM, where such a D raises no error. The figures are from the script on the schematic of commit 788613d.
+`python benches/dfrtp_compare.py` simulates ub_tms_1 from its schematic and sky130_fd_sc_hd__dfrtp_1 from the kit's own SPICE netlist in one ngspice deck at tt_025C_1v80, so that schematic meets schematic. The clock-to-Q delays are taken at the middle point of dfrtp_1's Liberty table, an input slew of 122.5 ps and a load of 9.35 fF. Leakage is the mean over the four states of D and Q with CK low and the clears high. The energy per cycle is drawn from the supply over 8 cycles of a 5 ns clock, with D still or toggling once a cycle in the low phase of CK, and ub_tms_1 in FDM, where such a D raises no error.
+
+Setup and sequencing overhead are taken at the middle point of dfrtp_1's Liberty setup tables, a CK slew and a D slew of 500 ps each, with the same load on Q, RN and RN_ERR high and ub_tms_1 in FDM. The kit's Liberty gives its setup arcs a violation_delay_degrade_pct of 10, so the setup is the latest D edge before the rising edge of CK for which clock-to-Q stays within 10% of its value with a long setup, both edges taken at 50%. The script finds it by bisection to better than 1 ps, for both cells in one ngspice session, between a setup of 2 ns, which must pass, and one of -0.5 ns, which must fail. The sequencing overhead adds to the setup the clock-to-Q with a long setup at the same slews, with Q rising for D rising and falling for D falling.
+
+The figures are from the script on the schematic of commit 69d8f38.
 
 | figure | ub_tms_1 | dfrtp_1 | ub_tms_1 / dfrtp_1 | dfrtp_1, kit Liberty |
 |---|---|---|---|---|
@@ -203,7 +207,13 @@ This matters for forward-mode setup (C1), where a D edge that misses the flip-fl
 | leakage (pW) | 138.2 | 63.4 | 2.18 | 10.3 |
 | energy per cycle, D idle (fJ) | 48.4 | 16.5 | 2.94 | 40.5 |
 | energy per cycle, D toggling (fJ) | 90.2 | 52.8 | 1.71 | 76.9 |
+| setup, D rising (ps) | 447.3 | 78.0 | 5.73 | 85.0 |
+| setup, D falling (ps) | 172.6 | 218.4 | 0.79 | 203.4 |
+| sequencing overhead, D rising (ps) | 752.9 | 402.3 | 1.87 | |
+| sequencing overhead, D falling (ps) | 469.3 | 532.4 | 0.88 | |
 
 Neither netlist holds wiring or junction areas, so both run about 30% faster than the kit's Liberty, which was characterised from an extracted dfrtp_1. The library's goals are judged on extracted cells, and on these schematic figures the leakage is over its goal of twice dfrtp_1's and the energy with D idle just under its goal of three times. With D still, CK still drives INTA or INTB through a reset and an evaluate every cycle, and the clock reaches more gates than in dfrtp_1. The kit Liberty's energy column adds the internal energy of CLK each cycle, and with D toggling half the rise and fall energies of D and Q and half of C V^2 for the load. Its leakage column does not follow the kit's models in ngspice, so only the ratio of the two simulated cells is of use there.
 
-`tests/test_dfrtp_compare.py` holds dfrtp_1's simulated figures against the kit's Liberty at the same point. The energy that toggling D adds must agree within 15%, and each clock-to-Q delay must lie between 55% and 100% of the Liberty value.
+dfrtp_1's simulated setups lie within 9% of its Liberty, where its delays run 30% fast. A setup is the difference between the delays of D and of CK into the master latch, and the missing wiring slows both. ub_tms_1's setup with D rising is 5.7 times dfrtp_1's. Its clock-to-Q with D rising is already 2.4% over its long-setup value at a setup of 516 ps, 68 ps ahead of its setup point, where dfrtp_1's is 4.4% over at 86 ps, 8 ps ahead of its own. The kit Liberty's clock-to-Q table has no point at a CK slew of 500 ps, so its overhead is left out.
+
+`tests/test_dfrtp_compare.py` holds dfrtp_1's simulated figures against the kit's Liberty at the same point. The energy that toggling D adds must agree within 15%, each clock-to-Q delay must lie between 55% and 100% of the Liberty value, and the setup for each edge of D between 60% and 140% of its own Liberty value.
