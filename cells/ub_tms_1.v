@@ -22,8 +22,8 @@ module ub_tms_1 (
 `endif
 );
 
-    // detection offset in ns, the delay of D0 at tt, until Liberty carries it
-    parameter DETECTION_OFFSET = 0.13;
+    // detection offset in ns, the window's lead on the CK rise at tt, until Liberty carries it
+    parameter DETECTION_OFFSET = 0.15;
 
     input  CK;
     input  D;

@@ -112,12 +112,12 @@ Each low side holds the node in the cases where Table I says "held" with the nod
 
 ### Writability
 
-`tests/test_writability.py` sets each network against its node's keeper at ss_100C_1v60 in a DC case built from the schematic's devices, with the keeper's gate at the rail that holds the node's old level, and compares the node with the trip point of the node's forward inverter, 0.719 V. The figures are from the test at commit 32081fb.
+`tests/test_writability.py` sets each network against its node's keeper at ss_100C_1v60 in a DC case built from the schematic's devices, with the keeper's gate at the rail that holds the node's old level, and compares the node with the trip point of the node's forward inverter, 0.719 V. The figures are from the test at commit 32081fb. The writers and keepers have kept their devices and widths since, with INTA's clocked devices moved from CK to ckd, and the test passes at commit 5f84fb3.
 
 | network | node level | keeper against it |
 |---|---|---|
-| INTA pulled low, CK and DN high | 0.152 V | the high-side pfet, fully on |
-| INTA pulled high, CK low, M high and DN low | 1.600 V | the low side, cut by DN |
+| INTA pulled low, ckd and DN high | 0.152 V | the high-side pfet, fully on |
+| INTA pulled high, ckd low, M high and DN low | 1.600 V | the low side, cut by DN |
 | INTB pulled low, ckb and mb high | 0.152 V | the high-side pfet, fully on |
 | INTB pulled high, ckb and DN low | 1.600 V | the low side, cut by ckb and DN |
 | ERR_N discharged through the FDM path | 0.330 V | the high-side pfet, fully on |
@@ -138,13 +138,13 @@ The keeper bench (`benches/keeper.sp`) stops the clock and holds every input for
 
 The bench prints the worst droop of each floating node from the rail that it holds, in % of the supply. The keeper fault, `tests/faults/keeper_inta.patch`, removes the devices that hold INTA and keeps its forward inverter.
 
-The figures are from `signoff run signoff/ubslack.toml --only spec` on commit 9b41cf8, on the schematic at ss_100C_1v60, and the fault's from `signoff run signoff/ubslack.toml --only faults` on commit 7ccb917. Every worst droop comes from the clock edge's coupling in the first nanosecond of an idle. From 5 ns on, the nodes stay within 0.1 mV of their rails.
+The figures are from `signoff sim signoff/ubslack.toml keeper --schematic --corner ss_100C_1v60` on commit 5f84fb3, and the fault's from the same run on commit c32a6d2 with the patch applied.
 
 | figure | limit | schematic | INTA's keeper removed |
 |---|---|---|---|
 | idle_us | at least 1000 | 1000 | 1000 |
-| inta_droop_pct | at most 10 | 0.65 | 38.5 |
-| intb_droop_pct | at most 10 | 0.23 | |
+| inta_droop_pct | at most 10 | 0.30 | 38.6 |
+| intb_droop_pct | at most 10 | 0.46 | |
 | errn_droop_pct | at most 10 | 1.33 | |
 
 ## Layout plan
@@ -177,7 +177,7 @@ Five nets cross the middle rail: ckb, ckd, DN, ERR_N and the foot of the second 
 
 ## Benches on the schematic
 
-Four decks judge the circuit through the locked rows, on the schematic until the cell is drawn. The figures of the first three are from `signoff run signoff/ubslack.toml --only spec` on commit b740cac, and the keeper bench's are given under Keepers.
+Five decks judge the circuit, four through the locked rows and fdm_setup through the project's row fdm_setup_covered, on the schematic until the cell is drawn. The figures of table1, window and errhold are from `signoff sim signoff/ubslack.toml BENCH --schematic` on commits 5f84fb3 and bf0b373, those of fdm_setup are given under Forward-mode coverage, and the keeper bench's under Keepers.
 
 | bench | figures | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
@@ -185,32 +185,33 @@ Four decks judge the circuit through the locked rows, on the schematic until the
 | window (`benches/window.sp`) | ERR set when DN changes inside the window and clear when it changes outside, for each mode and edge of D, with each D edge placed by D0's delay from the same run | all 8 are 1 | all 8 are 1 |
 | errhold (`benches/errhold.sp`) | held, cleared, cleared_under_error, release_after_close | all 1 | all 1 |
 | keeper (`benches/keeper.sp`) | idle_us and the droop of INTA, INTB and ERR_N | not run | within the rows |
+| fdm_setup (`benches/fdm_setup.sp`) | setup, offset and margin for each D edge, D slew and CK slew, and covered | 1 | 1 |
 
-The D-M fault, `tests/faults/tms_d_m_swap.patch`, swaps D and M in the subcircuit line, and table1_case3 fails under it. The keeper fault, `tests/faults/keeper_inta.patch`, fails keeper_inta.
+The D-M fault, `tests/faults/tms_d_m_swap.patch`, swaps D and M in the subcircuit line, and table1_case3 fails under it. The keeper fault, `tests/faults/keeper_inta.patch`, fails keeper_inta, and the coverage fault, `tests/faults/fdm_d0_cut.patch`, fails fdm_setup_covered.
+
+table1 judges a level that a D edge sets from 1.5 ns after the edge, since D0 takes up to 0.7 ns at ss_100C_1v60.
 
 ### Release after the closing edge
 
-errhold releases RN_ERR after the edge that closes the window by a limit chosen for each corner by the supply. The limit is the later reset of INTA and INTB after the closing edge, in either mode, times 1.5, rounded up to 10 ps. The deck measures the reset times in its own run and prints them.
+errhold releases RN_ERR after the edge that closes the window by a limit chosen for each corner by the supply. The limit is the later reset of INTA and INTB after the closing edge, in either mode, times 1.5, rounded up to 10 ps. The deck measures the reset times in its own run and prints them. The resets follow ckb and ckd, so they count the clock pair's delay. The figures are from `signoff sim signoff/ubslack.toml errhold --schematic` on commit bf0b373.
 
 | corner | FDM reset | BDM reset | release limit |
 |---|---|---|---|
-| tt_025C_1v80 | 176 ps | 155 ps | 270 ps |
-| ss_100C_1v60 | 283 ps | 231 ps | 430 ps |
+| tt_025C_1v80 | 190 ps | 156 ps | 290 ps |
+| ss_100C_1v60 | 272 ps | 227 ps | 410 ps |
 
 The characterisation of ub_tms_1 gives RN_ERR's removal in Liberty, and the bench's limit then comes from that one source.
 
 ## Detection window on the schematic
 
-The window bench (`benches/window.sp`) places its cases by the time at which DN changes and takes D0's delay from its own run. A first short run measures the delay from D to DN at half supply, for a rising and a falling D, and prints the two as d0_rise_ps and d0_fall_ps. Each D edge then starts earlier than its change of DN by the delay of its own polarity, so the cases keep their places against CK whatever the length of D0. ERR must be set when DN changes 0.4 ns or 0.8 ns after the edge that opens the window, and stay clear when DN changes 0.5 ns before the opening edge or 0.5 ns after the closing edge, in both modes and for both edges of D.
+The window bench (`benches/window.sp`) places its cases by the time at which DN changes and takes D0's delay from its own run. A first short run measures the delay from D to DN at half supply, for a rising and a falling D, and prints the two as d0_rise_ps and d0_fall_ps. Each D edge then starts earlier than its change of DN by the delay of its own polarity, so the cases keep their places against CK whatever the length of D0. ERR must be set when DN changes 0.8 ns or 1.2 ns after the edge that opens the window, and stay clear when DN changes 0.5 ns before the opening edge or 0.5 ns after the closing edge, in both modes and for both edges of D. The first stage runs from ckd, two inverters behind CK, and the old level of DN must then last long enough to flip INTA or INTB against its keeper, so the window on DN opens up to 0.5 ns after the clock edge at ss_100C_1v60. The inside cases lie beyond that.
 
 | corner | d0_rise_ps, D rising | d0_fall_ps, D falling | window figures |
 |---|---|---|---|
-| tt_025C_1v80 | 97.2 | 150.9 | all 8 are 1 |
-| ss_100C_1v60 | 156.4 | 238.6 | all 8 are 1 |
+| tt_025C_1v80 | 396.7 | 344.4 | all 8 are 1 |
+| ss_100C_1v60 | 683.1 | 562.9 | all 8 are 1 |
 
-The figures are from `signoff sim signoff/ubslack.toml window --schematic` at each corner on commit 8488bcc.
-
-A D edge just before the opening edge is not seen. The old level of DN has to last long enough into the phase to flip INTA or INTB against its keeper, and D0, three minimum inverters, delays D less than that. The window therefore opens after the clock edge rather than before it, and the detection offset of this circuit is negative.
+The figures are from `signoff sim signoff/ubslack.toml window --schematic` at each corner on commit 5f84fb3. In D's time the window opens before the clock edge, by the detection offset that the fdm_setup bench measures.
 
 ## Forward-mode coverage
 
@@ -241,7 +242,7 @@ The window bench measures D0's delay from D to DN in its own run. On commit 5f84
 
 A four-high stack was chosen over a three-high one, which saves two devices but not a column, because the three-high stack left the falling-D cases short of the 25 ps margin at tt in runs of this bench on a copy of the schematic. Without the clock pair, a CK at 0.3 ns opened INTA's window late, since INTA's pull-up and pull-down then both conducted on the CK ramp, and the rising-D cases missed points. With both clock inverters at minimum width the margins were smaller and clock-to-Q longer.
 
-The coverage fault, `tests/faults/fdm_d0_cut.patch`, cuts D0 after d2 to one minimum inverter. The window then opens after the master has closed, and fdm_setup_covered fails under it.
+The coverage fault, `tests/faults/fdm_d0_cut.patch`, cuts D0 after d2 to one minimum inverter. The window then opens after the master has closed. In `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit bf0b373 with the patch applied, every case misses 9 to 12 points at tt_025C_1v80 and 13 to 17 at ss_100C_1v60, the margins are -135 to -210 ps and -210 to -300 ps, and covered is 0 at both corners.
 
 ## Against the kit's flip-flop
 
@@ -249,22 +250,24 @@ The coverage fault, `tests/faults/fdm_d0_cut.patch`, cuts D0 after d2 to one min
 
 Setup and sequencing overhead are taken at the middle point of dfrtp_1's Liberty setup tables, a CK slew and a D slew of 500 ps each, with the same load on Q, RN and RN_ERR high and ub_tms_1 in FDM. The kit's Liberty gives its setup arcs a violation_delay_degrade_pct of 10, so the setup is the latest D edge before the rising edge of CK for which clock-to-Q stays within 10% of its value with a long setup, both edges taken at 50%. The script finds it by bisection to better than 1 ps, for both cells in one ngspice session, between a setup of 2 ns, which must pass, and one of -0.5 ns, which must fail. The sequencing overhead adds to the setup the clock-to-Q with a long setup at the same slews, with Q rising for D rising and falling for D falling.
 
-The figures are from the script on the schematic of commit 69d8f38.
+The figures are from the script on the schematic of commit c32a6d2.
 
 | figure | ub_tms_1 | dfrtp_1 | ub_tms_1 / dfrtp_1 | dfrtp_1, kit Liberty |
 |---|---|---|---|---|
-| clock-to-Q, Q rising (ps) | 272.4 | 273.8 | 0.99 | 388.2 |
-| clock-to-Q, Q falling (ps) | 216.3 | 267.6 | 0.81 | 417.9 |
-| leakage (pW) | 138.2 | 63.4 | 2.18 | 10.3 |
-| energy per cycle, D idle (fJ) | 48.4 | 16.5 | 2.94 | 40.5 |
-| energy per cycle, D toggling (fJ) | 90.2 | 52.8 | 1.71 | 76.9 |
-| setup, D rising (ps) | 447.3 | 78.0 | 5.73 | 85.0 |
-| setup, D falling (ps) | 172.6 | 218.4 | 0.79 | 203.4 |
-| sequencing overhead, D rising (ps) | 752.9 | 402.3 | 1.87 | |
-| sequencing overhead, D falling (ps) | 469.3 | 532.4 | 0.88 | |
+| clock-to-Q, Q rising (ps) | 281.0 | 273.8 | 1.03 | 388.2 |
+| clock-to-Q, Q falling (ps) | 258.7 | 267.6 | 0.97 | 417.9 |
+| leakage (pW) | 158.0 | 63.4 | 2.49 | 10.3 |
+| energy per cycle, D idle (fJ) | 72.1 | 16.5 | 4.38 | 40.5 |
+| energy per cycle, D toggling (fJ) | 134.0 | 52.8 | 2.54 | 76.9 |
+| setup, D rising (ps) | 62.7 | 78.0 | 0.80 | 85.0 |
+| setup, D falling (ps) | 179.9 | 218.4 | 0.82 | 203.4 |
+| sequencing overhead, D rising (ps) | 403.7 | 402.3 | 1.00 | |
+| sequencing overhead, D falling (ps) | 499.4 | 532.4 | 0.94 | |
 
-Neither netlist holds wiring or junction areas, so both run about 30% faster than the kit's Liberty, which was characterised from an extracted dfrtp_1. The library's goals are judged on extracted cells, and on these schematic figures the leakage is over its goal of twice dfrtp_1's and the energy with D idle just under its goal of three times. With D still, CK still drives INTA or INTB through a reset and an evaluate every cycle, and the clock reaches more gates than in dfrtp_1. The kit Liberty's energy column adds the internal energy of CLK each cycle, and with D toggling half the rise and fall energies of D and Q and half of C V^2 for the load. Its leakage column does not follow the kit's models in ngspice, so only the ratio of the two simulated cells is of use there.
+Neither netlist holds wiring or junction areas, so both run about 30% faster than the kit's Liberty, which was characterised from an extracted dfrtp_1. The library's goals are judged on extracted cells. On these schematic figures the sequencing overhead is within its goal of 1.15 times dfrtp_1's, while the leakage is over its goal of twice dfrtp_1's and the energy with D idle over its goal of three times.
 
-dfrtp_1's simulated setups lie within 9% of its Liberty, where its delays run 30% fast. A setup is the difference between the delays of D and of CK into the master latch, and the missing wiring slows both. ub_tms_1's setup with D rising is 5.7 times dfrtp_1's. Its clock-to-Q with D rising is already 2.4% over its long-setup value at a setup of 516 ps, 68 ps ahead of its setup point, where dfrtp_1's is 4.4% over at 86 ps, 8 ps ahead of its own. The kit Liberty's clock-to-Q table has no point at a CK slew of 500 ps, so its overhead is left out.
+The energy counts only what the cell draws from its supply. Every clocked gate of ub_tms_1 hangs on ckb or ckd, so the cell's supply now charges the clock load that the CK pin used to carry, and CK drives one inverter, as in dfrtp_1. With D still, ckb and ckd switch about 9 um of gate each cycle, and CK still drives INTA or INTB through a reset and an evaluate. The 12 devices that the clock pair and the longer D0 add, and the widened ones, raise the leakage. The kit Liberty's energy column adds the internal energy of CLK each cycle, and with D toggling half the rise and fall energies of D and Q and half of C V^2 for the load. Its leakage column does not follow the kit's models in ngspice, so only the ratio of the two simulated cells is of use there.
+
+dfrtp_1's simulated setups lie within 9% of its Liberty, where its delays run 30% fast. A setup is the difference between the delays of D and of CK into the master latch, and the missing wiring slows both. The CK slew of 500 ps at this point is over the 0.3 ns that ub_tms_1's Liberty is to allow, so ub_tms_1's figures there show the trend rather than a characterised value. The kit Liberty's clock-to-Q table has no point at a CK slew of 500 ps, so its overhead is left out.
 
 `tests/test_dfrtp_compare.py` holds dfrtp_1's simulated figures against the kit's Liberty at the same point. The energy that toggling D adds must agree within 15%, each clock-to-Q delay must lie between 55% and 100% of the Liberty value, and the setup for each edge of D between 60% and 140% of its own Liberty value.
