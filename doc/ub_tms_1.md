@@ -270,4 +270,4 @@ The energy counts only what the cell draws from its supply. Every clocked gate o
 
 dfrtp_1's simulated setups lie within 9% of its Liberty, where its delays run 30% fast. A setup is the difference between the delays of D and of CK into the master latch, and the missing wiring slows both. The CK slew of 500 ps at this point is over the 0.3 ns that ub_tms_1's Liberty is to allow, so ub_tms_1's figures there show the trend rather than a characterised value. The kit Liberty's clock-to-Q table has no point at a CK slew of 500 ps, so its overhead is left out.
 
-`tests/test_dfrtp_compare.py` holds dfrtp_1's simulated figures against the kit's Liberty at the same point. The energy that toggling D adds must agree within 15%, each clock-to-Q delay must lie between 55% and 100% of the Liberty value, and the setup for each edge of D between 60% and 140% of its own Liberty value.
+`tests/built/test_dfrtp_kit.py` holds dfrtp_1's simulated figures against the kit's Liberty at the same point, in the comparisons stage, and `tests/test_dfrtp_compare.py` tests the script's reading of its output and of the kit's setup tables. The energy that toggling D adds must agree within 15%, each clock-to-Q delay must lie between 55% and 100% of the Liberty value, and the setup for each edge of D between 60% and 140% of its own Liberty value.
