@@ -8,7 +8,7 @@ The flip-flop samples D on the rising edge of CK and holds Q at 0 while RN is lo
 
 The flip-flop takes D from d2, the output of D0's second stage, rather than from the pin, so that one stage turns a slow D into a sharp edge for the flip-flop and the detector alike. Every clocked device of the flip-flop and the detector is driven by the local pair ckb and ckd, never by CK itself, so that a slow CK moves the flip-flop's capture and the window's opening together. The stages of D0 after d2 set how far the offset reaches ahead of the flip-flop's setup time.
 
-The first stage drives the dynamic nodes INTA and INTB from CK, M and DN. The second stage discharges the dynamic node ERR_N through a foot gated by RN_ERR when INTA and INTB show that D took both levels within one window. ERR_N is precharged only while RN_ERR is low, and ERR is its inverse. Keepers hold INTA, INTB and ERR_N while their networks float.
+The first stage drives the dynamic nodes INTA and INTB from the clock pair, M and DN. The second stage discharges the dynamic node ERR_N through a foot gated by RN_ERR when INTA and INTB show that D took both levels within one window. ERR_N is precharged only while RN_ERR is low, and ERR is its inverse. Keepers hold INTA, INTB and ERR_N while their networks float.
 
 ## Ports
 
