@@ -67,13 +67,9 @@ def margins(figures):
 
 
 # margin at the limit
-@pytest.mark.parametrize('name', [
-    'at_limit',
-    pytest.param('at_limit_rounding', marks=pytest.mark.xfail(strict=True, reason=(
-        'fdm_setup holds the unrounded margin against 25p. With setup at 110 ps and offset at '
-        '135 ps the bisection leaves the margin 7e-15 ps short of 25p, so a margin printed as '
-        '25 gives covered = 0'))),
-])
+# The bisection leaves the margin a few fs off the grid, so the bench judges it in whole ps. The
+# second case is one where the unrounded margin of 110 to 135 ps fell 7e-15 ps short of 25 ps.
+@pytest.mark.parametrize('name', ['at_limit', 'at_limit_rounding'])
 def test_margin_at_limit_is_covered(logs, name):
     figures = sweep(logs, name)
     assert set(margins(figures).values()) == {LIMIT}

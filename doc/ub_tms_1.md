@@ -234,7 +234,7 @@ The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on
 
 ![Setup and offset of each case at both corners](fdm_setup.svg)
 
-`python benches/fdm_setup_plot.py RUN` draws the plot from a signoff run's fdm_setup logs. Every point is covered at both corners, and the least margin is 35 ps at tt_025C_1v80 and 100 ps at ss_100C_1v60, both for a falling D with CK at 0.3 ns.
+`python benches/fdm_setup_plot.py RUN` draws the plot from a signoff run's fdm_setup logs. `tests/test_fdm_setup.py` runs the deck against a behavioural stand-in of the cell whose setup and offset are set by construction, and holds the bench's readings, its margin limit, its least margin and its refusal of a hole or of a boundary outside the sweep against them. Every point is covered at both corners, and the least margin is 35 ps at tt_025C_1v80 and 100 ps at ss_100C_1v60, both for a falling D with CK at 0.3 ns.
 
 Setup and offset move together with the D slew, since the flip-flop and the detector both take D from d2. A 1.5 ns D raises both by about 90 ps for a rising D and about 310 ps for a falling D at tt, since D0's first inverter follows a slow ramp slowly, most of all a falling one, whose switching point lies below half the supply even with the inverter's wide pfet. A CK at 0.3 ns delays ckb and ckd further behind CK's half-supply point, which moves the capture and the window's opening later together. Setup and offset then both fall, by 25 to 60 ps at tt, and the margin by up to 30 ps. The slow corner stretches D0's stages after d2, the four-high stack most, more than it stretches setup, so every margin is larger at ss than at tt.
 
