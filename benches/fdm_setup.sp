@@ -8,9 +8,9 @@ VM m 0 0
 
 * Slews are 20% to 80%, as in the kit's Liberty, so a ramp from rail to rail lasts slew / 0.6.
 * CK rises at 0.3 ns and at 2.8 ns (50% points). The first edge samples D's old level, and
-* RN_ERR is released 0.5 ns after the short first high phase. The second high phase lasts
-* 2.5 ns. The control section sets both slews and D's edge for each point.
-VCK ck 0 pwl(0 0 0.26n 0 0.34n {vdd} 0.86n {vdd} 0.94n 0 2.76n 0 2.84n {vdd} 5.26n {vdd} 5.34n 0)
+* RN_ERR is released 0.5 ns after the short first high phase. CK stays high after the second
+* edge. The control section sets both slews and D's edge for each point.
+VCK ck 0 pwl(0 0 0.26n 0 0.34n {vdd} 0.86n {vdd} 0.94n 0 2.76n 0 2.84n {vdd})
 VRNERR rn_err 0 pwl(0 0 1.4n 0 1.45n {vdd})
 VD d 0 pwl(0 0 1n 0 1.1n {vdd})
 
@@ -22,23 +22,25 @@ Cerr err 0 2f
 set num_threads=1
 save q err
 
-* A point is covered where Q ends at D's new level or ERR is high, 0.4 ns after the second
-* high phase. The coarse sweep runs from 1 ns before the CK rise to 0.4 ns after it, and each
-* boundary is then bisected twice, to 5 ps.
+* A point is covered where Q ends at D's new level or ERR is high, 2 ns after the later of the
+* CK rise and D's edge, by when D0, a slow ramp and ERR_N's discharge have settled at ss. The
+* coarse sweep runs from 0.8 ns before the CK rise to 0.2 ns after it, at least 0.18 ns beyond
+* every boundary found, and each boundary is then bisected twice, to 5 ps.
 let high = @vpwr[dc]
 let upper = 0.9 * high
 let lower = 0.1 * high
-let points = 71
+let points = 51
 let step = 20p
-let first = 1n
-let qright = vector(71) * 0
-let errhigh = vector(71) * 0
+let first = 0.8n
+let qright = vector(51) * 0
+let errhigh = vector(51) * 0
 let probe = 0
 let probe_q = 0
 let probe_err = 0
 let qend = 0
 let errend = 0
 let last = 0
+let stop = 0
 let right_end = 0
 let wrong_end = 0
 let high_end = 0
@@ -75,9 +77,7 @@ foreach rising 1 0
       let bottom1 = 0.9n + ckramp / 2
       let rise2 = 2.8n - ckramp / 2
       let top2 = 2.8n + ckramp / 2
-      let fall2 = 5.3n - ckramp / 2
-      let bottom2 = 5.3n + ckramp / 2
-      alter @vck[pwl] = [ 0 0 $&rise1 0 $&top1 $&high $&fall1 $&high $&bottom1 0 $&rise2 0 $&top2 $&high $&fall2 $&high $&bottom2 0 ]
+      alter @vck[pwl] = [ 0 0 $&rise1 0 $&top1 $&high $&fall1 $&high $&bottom1 0 $&rise2 0 $&top2 $&high ]
 
       let phase = 0
       let k = 0
@@ -99,7 +99,11 @@ foreach rising 1 0
         let dstart = 2.8n - probe - dramp / 2
         let dstop = dstart + dramp
         alter @vd[pwl] = [ 0 $&from $&dstart $&from $&dstop $&to ]
-        tran 20p 5.7n 0 40p
+        let stop = 4.8n
+        if probe lt 0
+          let stop = 4.8n - probe
+        end
+        tran 20p $&stop 0 40p
         let last = length(time) - 1
         let qend = v(q)[last]
         let errend = v(err)[last]
