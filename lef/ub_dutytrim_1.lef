@@ -22,7 +22,7 @@ MACRO ub_dutytrim_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.770 0.845 0.770 1.015 0.850 1.015 0.850 1.615 2.300 1.615 2.300 1.025 2.130 1.025 2.130 1.445 1.020 1.445 1.020 1.015 1.100 1.015 1.100 0.845 ;
+        POLYGON 0.890 0.765 0.890 1.615 2.330 1.615 2.330 1.025 2.160 1.025 2.160 1.445 1.060 1.445 1.060 0.765 ;
     END
   END CKD
   PIN LOW
@@ -30,7 +30,7 @@ MACRO ub_dutytrim_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 2.810 1.025 2.810 1.355 2.980 1.355 2.980 1.275 3.075 1.275 3.075 1.105 2.980 1.105 2.980 1.025 ;
+        POLYGON 2.840 1.025 2.840 1.355 3.010 1.355 3.010 1.275 3.075 1.275 3.075 1.105 3.010 1.105 3.010 1.025 ;
     END
   END LOW
   PIN VGND
@@ -39,7 +39,7 @@ MACRO ub_dutytrim_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0.000 -0.085 0.000 0.085 0.625 0.085 0.625 0.610 0.795 0.610 0.795 0.085 1.495 0.085 1.495 0.610 1.665 0.610 1.665 0.085 3.220 0.085 3.220 -0.085 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.625 0.085 0.625 0.595 0.795 0.595 0.795 0.085 1.525 0.085 1.525 0.595 1.695 0.595 1.695 0.085 3.220 0.085 3.220 -0.085 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -74,7 +74,7 @@ MACRO ub_dutytrim_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        POLYGON 0.625 2.135 0.625 2.635 0.000 2.635 0.000 2.805 3.220 2.805 3.220 2.635 1.665 2.635 1.665 2.135 1.495 2.135 1.495 2.635 0.795 2.635 0.795 2.135 ;
+        POLYGON 0.625 2.125 0.625 2.635 0.000 2.635 0.000 2.805 3.220 2.805 3.220 2.635 1.695 2.635 1.695 2.125 1.525 2.125 1.525 2.635 0.795 2.635 0.795 2.125 ;
       LAYER mcon ;
         RECT 0.145 2.635 0.315 2.805 ;
         RECT 1.065 2.635 1.235 2.805 ;
@@ -92,30 +92,30 @@ MACRO ub_dutytrim_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.280 0.365 0.610 ;
-        RECT 0.145 2.135 0.365 2.465 ;
+        RECT 0.145 0.265 0.365 0.595 ;
+        RECT 0.145 2.125 0.365 2.455 ;
       LAYER mcon ;
         RECT 0.145 0.425 0.315 0.595 ;
-        RECT 0.145 2.140 0.315 2.310 ;
+        RECT 0.145 2.125 0.315 2.295 ;
       LAYER met1 ;
-        RECT 0.085 0.395 0.375 2.340 ;
+        RECT 0.085 0.395 0.375 2.325 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 1.065 0.280 1.235 0.610 ;
-        RECT 2.810 0.280 2.980 0.610 ;
-        RECT 1.065 2.135 1.235 2.465 ;
-        POLYGON 2.380 0.280 2.380 0.610 2.470 0.610 2.470 1.795 0.540 1.795 0.540 1.025 0.370 1.025 0.370 1.965 2.470 1.965 2.470 2.135 2.380 2.135 2.380 2.465 2.640 2.465 2.640 0.280 ;
-        RECT 2.810 2.135 2.980 2.465 ;
+        RECT 1.055 0.265 1.225 0.595 ;
+        RECT 2.840 0.265 3.010 0.595 ;
+        RECT 1.055 2.125 1.225 2.455 ;
+        POLYGON 2.355 0.265 2.355 0.595 2.500 0.595 2.500 1.785 0.580 1.785 0.580 1.025 0.410 1.025 0.410 1.955 2.500 1.955 2.500 2.125 2.355 2.125 2.355 2.455 2.670 2.455 2.670 0.265 ;
+        RECT 2.840 2.125 3.010 2.455 ;
       LAYER mcon ;
-        RECT 1.065 0.410 1.235 0.580 ;
-        RECT 2.810 0.410 2.980 0.580 ;
-        RECT 1.065 2.140 1.235 2.310 ;
-        RECT 2.810 2.140 2.980 2.310 ;
+        RECT 1.055 0.425 1.225 0.595 ;
+        RECT 2.840 0.425 3.010 0.595 ;
+        RECT 1.055 2.125 1.225 2.295 ;
+        RECT 2.840 2.125 3.010 2.295 ;
       LAYER met1 ;
-        RECT 1.005 0.380 3.040 0.610 ;
-        RECT 1.005 2.110 3.040 2.340 ;
+        RECT 0.995 0.395 3.070 0.625 ;
+        RECT 0.995 2.095 3.070 2.325 ;
   END
 END ub_dutytrim_1
 

@@ -1,0 +1,768 @@
+import argparse
+import dataclasses
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as t
+from .cellview import SUPPLIES
+from .netlist import NetlistError, read_subckt
+
+ROWS = ('n', 'p')
+RAILS = {'n': 'VGND', 'p': 'VPWR'}
+
+# outer diffusion edges of the hd row, which the devices grow from towards the channel
+NDIFF_EDGE = 235
+PDIFF_EDGE = 2460
+
+# mcon rows on the first and last li1 track inside the row
+MCON_TRACK = {'n': 1, 'p': 6}
+
+
+class DrawError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Rules:
+    licon: int = t.KIT['licon.1']
+    licon_gate: int = t.KIT['licon.11']
+    diff_enclosure: int = t.KIT['licon.5c']
+    break_enclosure: int = t.KIT['licon.5a']
+    diff_space: int = t.KIT['difftap.3']
+    poly_space: int = t.KIT['poly.2']
+    poly_side: int = t.KIT['licon.8']
+    poly_end: int = t.KIT['licon.8a']
+    gate_extension: int = t.KIT['poly.8']
+    ndiff_poly_contact: int = t.KIT['licon.14']
+    pdiff_poly_contact: int = t.technology.min_spacing[(t.technology.l_pdiffusion, t.technology.l_poly_contact)]
+    li_space: int = t.KIT['li.3']
+    li_end: int = t.LICON_LI1_END
+    mcon: int = t.KIT['ct.1']
+    met1_space: int = t.KIT['m1.2']
+    met1_end: int = t.KIT['m1.5']
+    met1_side: int = 30
+    # Magic's poly.7 asks for 0.25 um of diffusion on each side of a gate, also between two
+    # stacked gates, which is more than poly.2
+    diff_overhang: int = 250
+
+    def space(self, layer):
+        return {'poly': self.poly_space, 'li1': self.li_space, 'diff': self.diff_space}.get(layer)
+
+
+RULES = Rules()
+
+
+@dataclasses.dataclass
+class Shape:
+    layer: str
+    net: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    group: object = None
+
+    def moved(self, dx):
+        return dataclasses.replace(self, x0=self.x0 + dx, x1=self.x1 + dx)
+
+
+@dataclasses.dataclass
+class Slot:
+    kind: str
+    index: int
+    order: int
+    floor_from: object = None
+    step: int = 0
+    stated: bool = False
+    shapes: list = dataclasses.field(default_factory=list)
+    x: int = None
+
+    @property
+    def name(self):
+        return f'{self.kind} {self.index}'
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def pair(value, what):
+    if isinstance(value, str):
+        return {'n': value, 'p': value}
+    if isinstance(value, list) and len(value) == 2 and all(isinstance(v, str) for v in value):
+        return {'n': value[0], 'p': value[1]}
+    raise DrawError(f'{what} must be one net or a pair of n and p nets, not {value!r}')
+
+
+def track_y(j):
+    return t.TRACK_Y0 + t.TRACK_PITCH_Y * j
+
+
+class Drawer:
+
+    def __init__(self, cell, source, schematic, rules=RULES, origin='source'):
+        self.cell = cell
+        self.source = source
+        self.rules = rules
+        self.origin = origin
+        try:
+            self.ports, self.devices = read_subckt(schematic, cell)
+        except NetlistError as error:
+            raise DrawError(str(error)) from None
+        self.nets = set(self.ports)
+        for device in self.devices:
+            self.nets.update((device['drain'], device['gate'], device['source']))
+        self.shapes = []
+
+    def fail(self, message):
+        raise DrawError(f'{self.origin}: {message}')
+
+    def known(self, net, where):
+        if net not in self.nets:
+            self.fail(f'{where} names net {net}, which the schematic of {self.cell} lacks')
+        return net
+
+    # source
+
+    def read_columns(self):
+        items = self.source.get('columns')
+        if not items:
+            self.fail('no columns')
+        self.nodes, self.gates, self.breaks, self.sequence = [], [], set(), []
+        expect, broken = 'node', None
+        for item in items:
+            if 'break' in item:
+                if expect != 'gate' or broken is not None:
+                    self.fail('a break must stand between two nodes')
+                broken = item
+                continue
+            kind = 'node' if 'node' in item else 'gate' if 'gate' in item else None
+            if kind is None:
+                self.fail(f'column {item} is neither a node, a gate nor a break')
+            if kind != expect:
+                self.fail(f'a {kind} cannot follow a {kind}, at item {len(self.sequence) + 1}')
+            if kind == 'node':
+                i = len(self.nodes)
+                where = f'node {i}'
+                nets = pair(item['node'], where)
+                for net in nets.values():
+                    self.known(net, where)
+                contact = item.get('contact', True)
+                rows = ROWS if contact is True else () if contact is False else (contact,)
+                step = item.get('step')
+                if broken is not None:
+                    self.breaks.add(i)
+                    step = broken.get('step')
+                    broken = None
+                elif self.gates and self.gates[-1]['right'] is None:
+                    self.gates[-1]['right'] = i
+                piece = len(self.breaks)
+                self.nodes.append({'nets': nets, 'contacts': rows, 'lane': item.get('lane', False),
+                                   'step': step, 'piece': piece})
+                self.sequence.append(('node', i))
+                expect = 'gate'
+            else:
+                k = len(self.gates) + 1
+                where = f'gate {k}'
+                nets = pair(item['gate'], where)
+                for net in nets.values():
+                    self.known(net, where)
+                contact = item.get('contact')
+                contacts = item.get('contacts')
+                if nets['n'] != nets['p']:
+                    if contact is not None:
+                        self.fail(f'{where} has split nets, whose contacts are given as contacts = {{n = ..., p = ...}}')
+                elif contacts is not None:
+                    self.fail(f'{where} has one net and takes one contact')
+                if contacts is None:
+                    contacts = {'both': contact} if contact else {}
+                self.gates.append({'nets': nets, 'contacts': contacts, 'step': item.get('step'),
+                                   'left': len(self.nodes) - 1, 'right': None})
+                self.sequence.append(('gate', k))
+                expect = 'node'
+        if expect != 'gate' or broken is not None:
+            self.fail('the columns must end with a node')
+
+        # a break leaves the nodes either side of it as strip ends, which need their contacts
+        ends = {0, len(self.nodes) - 1} | self.breaks | {i - 1 for i in self.breaks}
+        for i in sorted(ends):
+            if set(self.nodes[i]['contacts']) != set(ROWS):
+                self.fail(f'node {i} ends a strip and needs its contacts')
+
+        # a contact that joins the next gate makes one poly group of both
+        self.group_of = {}
+        for k, gate in enumerate(self.gates, 1):
+            self.group_of.setdefault(k, k)
+            if gate['contacts'].get('both', {}).get('join') == 'next':
+                following = self.gates[k] if k < len(self.gates) else None
+                if following is None or following['left'] != gate['right']:
+                    self.fail(f'gate {k} joins a next gate across a node, and there is none')
+                if following['nets'] != gate['nets']:
+                    self.fail(f'gate {k} joins gate {k + 1}, which has another net')
+                if following['contacts']:
+                    self.fail(f'gate {k + 1} is joined to gate {k} and has no contact of its own')
+                self.group_of[k + 1] = self.group_of[k]
+
+    def match_devices(self):
+        unused = list(self.devices)
+        self.widths = {}
+        self.length = None
+        for k, gate in enumerate(self.gates, 1):
+            left, right = self.nodes[gate['left']], self.nodes[gate['right']]
+            lengths = set()
+            for row in ROWS:
+                kind = 'nfet' if row == 'n' else 'pfet'
+                want = (gate['nets'][row], {left['nets'][row], right['nets'][row]})
+                found = next((d for d in unused if kind in d['model'] and d['gate'] == want[0]
+                              and {d['drain'], d['source']} == want[1]), None)
+                if found is None:
+                    self.fail(f'gate {k} asks for an {kind} with gate {want[0]} between {left["nets"][row]} '
+                              f'and {right["nets"][row]}, which the schematic of {self.cell} lacks')
+                unused.remove(found)
+                self.widths[(k, row)] = nm(found['w'])
+                lengths.add(nm(found['l']))
+            if len(lengths) != 1:
+                self.fail(f'gate {k} joins devices of different lengths')
+            self.length = self.length or lengths.pop()
+        if unused:
+            self.fail(f'the schematic\'s {", ".join(d["name"] for d in unused)} not drawn')
+
+    # rows and levels
+
+    def rows_and_levels(self):
+        r = self.rules
+        wide_n = max(self.widths[(k, 'n')] for k in range(1, len(self.gates) + 1))
+        wide_p = max(self.widths[(k, 'p')] for k in range(1, len(self.gates) + 1))
+        self.strip_y = {'n': (NDIFF_EDGE, NDIFF_EDGE + wide_n), 'p': (PDIFF_EDGE - wide_p, PDIFF_EDGE)}
+        bottom = self.strip_y['n'][1] + r.ndiff_poly_contact
+        top = self.strip_y['p'][0] - r.pdiff_poly_contact - r.licon
+        if top < bottom:
+            self.fail(f'no room for a poly contact between the diffusions ({bottom} nm to {top} nm)')
+        middle = (bottom + top) // 10 * 5
+        self.poly_rows = {'bottom': bottom, 'middle': middle, 'top': top}
+
+        # diffusion contacts as near their rail as licon.5c allows while their li1 still covers the mcon row
+        half = r.mcon // 2
+        self.mcon_y = {row: track_y(MCON_TRACK[row]) - half for row in ROWS}
+        rail_clear = t.MET1_RAIL_HALF + r.met1_space + r.met1_side
+        if self.mcon_y['n'] < rail_clear or self.mcon_y['p'] + r.mcon > t.ROW_HEIGHT - rail_clear:
+            self.fail('the mcon rows come within m1.2 of the rails')
+        n_contact = max(NDIFF_EDGE + r.diff_enclosure, self.mcon_y['n'] - r.li_end)
+        p_contact = min(PDIFF_EDGE - r.diff_enclosure - r.licon, self.mcon_y['p'] + r.li_end)
+        narrow_n = min(self.widths[(k, 'n')] for k in range(1, len(self.gates) + 1))
+        narrow_p = min(self.widths[(k, 'p')] for k in range(1, len(self.gates) + 1))
+        if n_contact + r.licon + r.diff_enclosure > NDIFF_EDGE + narrow_n:
+            self.fail(f'an nfet of {narrow_n} nm has no room for its contact over the mcon row')
+        if p_contact - r.diff_enclosure < PDIFF_EDGE - narrow_p:
+            self.fail(f'a pfet of {narrow_p} nm has no room for its contact over the mcon row')
+        self.contact_y = {'n': n_contact, 'p': p_contact}
+        self.pad_y = {row: (y - r.li_end, y + r.licon + r.li_end) for row, y in self.contact_y.items()}
+
+    def diffusion_y(self, row, width):
+        return (NDIFF_EDGE, NDIFF_EDGE + width) if row == 'n' else (PDIFF_EDGE - width, PDIFF_EDGE)
+
+    def contact_row(self, name, where):
+        if name not in self.poly_rows:
+            self.fail(f'{where} names row {name}; the rows are {", ".join(self.poly_rows)}')
+        return self.poly_rows[name]
+
+    # slots
+
+    def build_slots(self):
+        self.slots = []
+        self.contact_slot = {}
+        self.lane_slot = {}
+        self.node_slot = {}
+        self.gate_slot = {}
+        default = nm(self.source['step']) if 'step' in self.source else 0
+
+        def add(kind, index, floor_from, step=None):
+            stated = step is not None
+            slot = Slot(kind, index, len(self.slots), floor_from, nm(step) if stated else default, stated)
+            self.slots.append(slot)
+            return slot
+
+        previous = None
+        for kind, index in self.sequence:
+            if kind == 'node':
+                node = self.nodes[index]
+                slot = add('node', index, previous, node['step'])
+                self.node_slot[index] = slot
+                if node['lane']:
+                    self.lane_slot[index] = add('lane', index, slot)
+                    self.lane_slot[index].step = 0
+            else:
+                gate = self.gates[index - 1]
+                slot = add('gate', index, previous, gate['step'])
+                self.gate_slot[index] = slot
+                for side, contact in gate['contacts'].items():
+                    if contact.get('shift') == 'right' and contact.get('join') != 'next':
+                        self.contact_slot[(index, side)] = add('contact', index, slot)
+                        self.contact_slot[(index, side)].step = 0
+            previous = slot
+
+    def endpoint_slot(self, text, where):
+        words = text.split()
+        if len(words) != 2 or words[0] not in ('gate', 'node', 'lane') or not words[1].isdigit():
+            self.fail(f'{where}: endpoint {text!r} is not "gate K" or "lane I"')
+        index = int(words[1])
+        if words[0] == 'gate':
+            if index not in self.gate_slot:
+                self.fail(f'{where}: there is no gate {index}')
+            return ('gate', index)
+        if index not in self.lane_slot:
+            self.fail(f'{where}: node {index} has no lane')
+        return ('lane', index)
+
+    def read_wires(self):
+        self.wires = []
+        for n, wire in enumerate(self.source.get('wire', []), 1):
+            where = f'wire {n}'
+            net = self.known(wire.get('net', ''), where)
+            track = wire.get('track')
+            if not isinstance(track, int) or not 1 <= track <= 6:
+                self.fail(f'{where} needs a track from 1 to 6')
+            ends = [self.endpoint_slot(e, where) for e in wire.get('between', [])]
+            if len(ends) != 2:
+                self.fail(f'{where} needs two endpoints in between')
+            for kind, index in ends:
+                owner = self.contact_net(index) if kind == 'gate' else self.nodes[index]['nets']['n']
+                if owner != net:
+                    self.fail(f'{where} carries {net} but its end {kind} {index} is {owner}')
+            self.wires.append({'net': net, 'track': track, 'ends': ends})
+
+    def contact_net(self, k):
+        contacts = self.gates[k - 1]['contacts']
+        if 'both' not in contacts:
+            self.fail(f'gate {k} has no single contact for a wire to reach')
+        return self.gates[k - 1]['nets']['n']
+
+    def contact_position(self, k, side):
+        # the slot that a gate's contact sits on, and its order along the row
+        contact = self.gates[k - 1]['contacts'][side]
+        if contact.get('join') == 'next':
+            return self.node_slot[k]
+        return self.contact_slot.get((k, side), self.gate_slot[k])
+
+    def end_order(self, end):
+        kind, index = end
+        if kind == 'gate':
+            return self.contact_position(index, 'both').order
+        return self.lane_slot[index].order
+
+    # shapes of each slot, relative to its x
+
+    def contact_shapes(self, k, side, contact, slot):
+        r = self.rules
+        net = self.gates[k - 1]['nets']['n' if side in ('both', 'n') else 'p']
+        where = f'gate {k}'
+        y = self.contact_row(contact.get('row', 'top'), where)
+        group = ('gate', self.group_of[k], side)
+        half = r.licon // 2
+        shapes = [Shape('poly', net, -half - r.poly_side, y - r.poly_end, half + r.poly_side, y + r.licon + r.poly_end, group),
+                  Shape('licon1', net, -half, y, half, y + r.licon, group)]
+
+        # li1 rises to each track that a wire of this contact runs on, else it runs along the
+        # column unless another net's wire passes within li.3 above or below
+        low, high = y - r.li_end, y + r.licon + r.li_end
+        tracks = [w['track'] for w in self.wires if ('gate', k) in w['ends'] and side == 'both']
+        for track in tracks:
+            low = min(low, track_y(track) - half)
+            high = max(high, track_y(track) + half)
+        if tracks:
+            shapes.append(Shape('li1', net, -half, low, half, high, group))
+        else:
+            order = slot.order
+            passing = [w for w in self.wires if w['net'] != net
+                       and min(map(self.end_order, w['ends'])) < order < max(map(self.end_order, w['ends']))]
+            clear = all(track_y(w['track']) - half - high >= r.li_space or low - track_y(w['track']) - half >= r.li_space
+                        for w in passing)
+            if clear:
+                shapes.append(Shape('li1', net, -half, low, half, high, group))
+            else:
+                shapes.append(Shape('li1', net, -half - r.li_end, y, half + r.li_end, y + r.licon, group))
+        return shapes
+
+    def slot_shapes(self, slot):
+        r = self.rules
+        half = r.licon // 2
+        gate_half = self.length // 2
+        shapes = []
+        if slot.kind == 'node':
+            i = slot.index
+            node = self.nodes[i]
+            for row in node['contacts']:
+                net = node['nets'][row]
+                group = ('node', i)
+                y = self.contact_y[row]
+                shapes.append(Shape('dlicon', net, -half, y, half, y + r.licon, group))
+                low, high = self.pad_y[row]
+                if net == RAILS[row]:
+                    low, high = (0, high) if row == 'n' else (low, t.ROW_HEIGHT)
+                shapes.append(Shape('li1', net, -half, low, half, high, group))
+                # a strip end at a break
+                if i in self.breaks or i + 1 in self.breaks:
+                    reach = half + r.break_enclosure
+                    y0, y1 = self.strip_y[row]
+                    shapes.append(Shape('diff', net, -reach, y0, reach, y1, ('strip', row, node['piece'])))
+            for k, gate in enumerate(self.gates, 1):
+                if gate['right'] == i and gate['contacts'].get('both', {}).get('join') == 'next':
+                    shapes += self.contact_shapes(k, 'both', gate['contacts']['both'], slot)
+        elif slot.kind == 'gate':
+            k = slot.index
+            gate = self.gates[k - 1]
+            bottom = NDIFF_EDGE - r.gate_extension
+            top = PDIFF_EDGE + r.gate_extension
+            if gate['nets']['n'] == gate['nets']['p']:
+                shapes.append(Shape('poly', gate['nets']['n'], -gate_half, bottom, gate_half, top, ('gate', self.group_of[k], 'both')))
+            else:
+                cut = self.split_cut(k)
+                shapes.append(Shape('poly', gate['nets']['n'], -gate_half, bottom, gate_half, cut[0], ('gate', self.group_of[k], 'n')))
+                shapes.append(Shape('poly', gate['nets']['p'], -gate_half, cut[1], gate_half, top, ('gate', self.group_of[k], 'p')))
+            for side, contact in gate['contacts'].items():
+                if contact.get('join') == 'next' or contact.get('shift') == 'right':
+                    continue
+                shapes += self.contact_shapes(k, side, contact, slot)
+        elif slot.kind == 'contact':
+            k = slot.index
+            for side, contact in self.gates[k - 1]['contacts'].items():
+                if self.contact_slot.get((k, side)) is slot:
+                    shapes += self.contact_shapes(k, side, contact, slot)
+        elif slot.kind == 'lane':
+            i = slot.index
+            net = self.nodes[i]['nets']['n']
+            if self.nodes[i]['nets']['p'] != net or set(self.nodes[i]['contacts']) != set(ROWS):
+                self.fail(f'node {i} has a lane but not one net contacted in both rows')
+            shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, self.pad_y['p'][1], ('node', i)))
+        return shapes
+
+    def split_cut(self, k):
+        # a split gate is cut halfway between its n and p contacts
+        contacts = self.gates[k - 1]['contacts']
+        if set(contacts) != {'n', 'p'}:
+            self.fail(f'gate {k} has split nets and needs an n and a p contact')
+        n_top = self.contact_row(contacts['n'].get('row', 'bottom'), f'gate {k}') + self.rules.licon + self.rules.poly_end
+        p_bottom = self.contact_row(contacts['p'].get('row', 'top'), f'gate {k}') - self.rules.poly_end
+        if p_bottom - n_top < self.rules.poly_space:
+            self.fail(f'gate {k}: its n and p contacts leave {p_bottom - n_top} nm of poly.2 between them')
+        return n_top, p_bottom
+
+    # placement
+
+    def conflict(self, placed, new, dx):
+        # the x that the new shape needs so as to keep its rule from a placed one
+        r = self.rules
+        if placed.group == new.group:
+            return None
+        layers = {placed.layer, new.layer}
+        if len(layers) == 1 and placed.layer in ('poly', 'li1', 'diff'):
+            space = r.space(placed.layer)
+        elif layers == {'dlicon', 'poly'}:
+            space = r.licon_gate
+        else:
+            return None
+        if placed.layer == 'diff' and placed.group[1] != new.group[1]:
+            return None
+        if new.y0 - placed.y1 >= space or placed.y0 - new.y1 >= space:
+            return None
+        return placed.x1 + space - new.x0
+
+    def place(self):
+        placed = []
+        for slot in self.slots:
+            shapes = self.slot_shapes(slot)
+            floor = 0 if slot.floor_from is None else slot.floor_from.x
+            if slot.kind in ('node', 'gate'):
+                floor += slot.step
+            needed = floor if slot.floor_from is not None else 0
+            culprit = None
+            stack = self.stacked_step(slot)
+            if stack is not None and slot.floor_from.x + stack > needed:
+                needed = slot.floor_from.x + stack
+                culprit = (Shape('diff', '', 0, 0, 0, 0), Shape('diff', '', 0, 0, 0, 0))
+            for shape in shapes:
+                for other in placed:
+                    x = self.conflict(other, shape, 0)
+                    if x is not None and x > needed:
+                        needed, culprit = x, (other, shape)
+            if slot.stated and needed > floor:
+                other, shape = culprit
+                self.fail(f'{slot.name} is stated {slot.step / 1000:.3f} um from {slot.floor_from.name}, '
+                          f'but its {shape.layer} needs {(needed - slot.floor_from.x) / 1000:.3f} um '
+                          f'for {self.rule_name(other, shape)}')
+            slot.x = needed
+            slot.shapes = [s.moved(needed) for s in shapes]
+            placed += slot.shapes
+
+    def stacked_step(self, slot):
+        # a node without contacts between two gates holds them poly.7 apart
+        pair = (slot.floor_from.kind if slot.floor_from else None, slot.kind)
+        if pair == ('gate', 'node') and not self.nodes[slot.index]['contacts']:
+            return (self.length + self.rules.diff_overhang) // 2
+        if pair == ('node', 'gate') and not self.nodes[slot.floor_from.index]['contacts']:
+            return (self.length + self.rules.diff_overhang) // 2
+        return None
+
+    def rule_name(self, a, b):
+        if a.layer == b.layer == 'diff':
+            return 'poly.7' if a.x0 == a.x1 else 'difftap.3 with licon.5a'
+        return {'poly': 'poly.2', 'li1': 'li.3', 'dlicon': 'licon.11'}.get(a.layer if a.layer == b.layer else 'dlicon')
+
+    # drawing
+
+    def box(self, layer, net, x0, y0, x1, y1):
+        self.shapes.append(Shape(layer, net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def draw(self):
+        r = self.rules
+        half = r.licon // 2
+        gate_half = self.length // 2
+        for slot in self.slots:
+            for shape in slot.shapes:
+                layer = 'licon1' if shape.layer == 'dlicon' else shape.layer
+                if shape.layer != 'diff':
+                    self.box(layer, shape.net, shape.x0, shape.y0, shape.x1, shape.y1)
+        x = {('node', i): s.x for i, s in self.node_slot.items()}
+        x.update({('gate', k): s.x for k, s in self.gate_slot.items()})
+
+        # diffusion, a box under each gate and one over each node reaching its gates or its strip ends
+        for row in ROWS:
+            for k, gate in enumerate(self.gates, 1):
+                y0, y1 = self.diffusion_y(row, self.widths[(k, row)])
+                self.box('diff', '', x[('gate', k)] - gate_half, y0, x[('gate', k)] + gate_half, y1)
+            for i, node in enumerate(self.nodes):
+                beside = [(k, g) for k, g in enumerate(self.gates, 1) if i in (g['left'], g['right'])]
+                y0, y1 = self.diffusion_y(row, max(self.widths[(k, row)] for k, _ in beside))
+                left = next((x[('gate', k)] + gate_half for k, g in beside if g['right'] == i), None)
+                right = next((x[('gate', k)] - gate_half for k, g in beside if g['left'] == i), None)
+                if left is None:
+                    left = x[('node', i)] - half - (r.break_enclosure if i in self.breaks else r.diff_enclosure)
+                if right is None:
+                    right = x[('node', i)] + half + (r.break_enclosure if i + 1 in self.breaks else r.diff_enclosure)
+                self.box('diff', '', left, y0, right, y1)
+
+        # poly from each shifted or joined contact to its gates
+        for k, gate in enumerate(self.gates, 1):
+            for side, contact in gate['contacts'].items():
+                slot = self.contact_position(k, side)
+                y = self.contact_row(contact.get('row', 'top'), f'gate {k}')
+                net = gate['nets']['n' if side in ('both', 'n') else 'p']
+                targets = [x[('gate', k)]]
+                if contact.get('join') == 'next':
+                    targets.append(x[('gate', k + 1)])
+                for target in targets:
+                    self.box('poly', net, slot.x, y - r.poly_end, target + (gate_half if target > slot.x else -gate_half),
+                             y + r.licon + r.poly_end)
+
+        # lanes joined to their node's contacts
+        for i, slot in self.lane_slot.items():
+            net = self.nodes[i]['nets']['n']
+            for row in ROWS:
+                self.box('li1', net, x[('node', i)] - half, self.pad_y[row][0], slot.x + half, self.pad_y[row][1])
+
+        # li1 wires on the tracks
+        for wire in self.wires:
+            ends = [self.end_x(e) for e in wire['ends']]
+            y = track_y(wire['track'])
+            self.box('li1', wire['net'], min(ends) - half, y - half, max(ends) + half, y + half)
+
+        self.draw_met1(x)
+        self.place_in_cell()
+
+    def end_x(self, end):
+        kind, index = end
+        if kind == 'gate':
+            return self.contact_position(index, 'both').x
+        return self.lane_slot[index].x
+
+    def draw_met1(self, x):
+        r = self.rules
+        half = r.mcon // 2
+        self.met1_columns = []
+        for n, row in enumerate(self.source.get('met1', []), 1):
+            where = f'met1 {n}'
+            net = self.known(row.get('net', ''), where)
+            if 'node' in row:
+                i = row['node']
+                node = self.nodes[i] if isinstance(i, int) and 0 <= i < len(self.nodes) else None
+                if node is None or set(node['nets'].values()) != {net} or set(node['contacts']) != set(ROWS):
+                    self.fail(f'{where}: node {i} is not {net} contacted in both rows')
+                # placed on a track later, once the cell's origin is known
+                self.met1_columns.append((net, x[('node', i)]))
+                continue
+            side = row.get('row')
+            if side not in ROWS:
+                self.fail(f'{where} needs row = "n" or "p"')
+            nodes = row.get('nodes', [])
+            if len(nodes) < 2:
+                self.fail(f'{where} needs two nodes or more')
+            for i in nodes:
+                if not (isinstance(i, int) and 0 <= i < len(self.nodes)) or self.nodes[i]['nets'][side] != net \
+                        or side not in self.nodes[i]['contacts']:
+                    self.fail(f'{where}: node {i} has no {net} contact in the {side} row')
+            y = self.mcon_y[side]
+            for i in nodes:
+                self.box('mcon', net, x[('node', i)] - half, y, x[('node', i)] + half, y + r.mcon)
+            xs = [x[('node', i)] for i in nodes]
+            self.box('met1', net, min(xs) - half - r.met1_end, y - r.met1_side, max(xs) + half + r.met1_end,
+                     y + r.mcon + r.met1_side)
+
+    def place_in_cell(self):
+        r = self.rules
+        half = r.mcon // 2
+        margins = {'diff': r.diff_space // 2, 'poly': r.poly_space // 2, 'li1': r.li_space // 2,
+                   'met1': r.met1_space // 2}
+        shift = max(margins.get(s.layer, 0) - s.x0 for s in self.shapes)
+        self.shapes = [s.moved(shift) for s in self.shapes]
+        for slot in self.slots:
+            slot.x += shift
+            slot.shapes = [s.moved(shift) for s in slot.shapes]
+
+        # a met1 column joining a node's two rows stands on the nearest li1 track
+        for net, node in self.met1_columns:
+            node += shift
+            track = t.TRACK_X0 + round((node - t.TRACK_X0) / t.SITE_WIDTH) * t.SITE_WIDTH
+            for row in ROWS:
+                y = self.mcon_y[row]
+                self.box('li1', net, min(node, track) - half, self.pad_y[row][0], max(node, track) + half, self.pad_y[row][1])
+                self.box('mcon', net, track - half, y, track + half, y + r.mcon)
+            self.box('met1', net, track - half - r.met1_end, self.mcon_y['n'] - r.met1_side,
+                     track + half + r.met1_end, self.mcon_y['p'] + r.mcon + r.met1_side)
+
+        right = max(s.x1 + margins.get(s.layer, 0) for s in self.shapes)
+        sites = math.ceil(right / t.SITE_WIDTH)
+        stated = self.source.get('sites')
+        if stated is not None:
+            if stated < sites:
+                self.fail(f'the cell needs {sites} sites, more than the {stated} stated')
+            sites = stated
+        self.width = sites * t.SITE_WIDTH
+
+    # checks on the drawing
+
+    def regions(self, layer):
+        by_net = {}
+        for s in self.shapes:
+            if s.layer == layer:
+                by_net.setdefault(s.net, db.Region()).insert(db.Box(s.x0, s.y0, s.x1, s.y1))
+        return by_net
+
+    def check(self):
+        r = self.rules
+        rails = {'VGND': (-t.LI1_RAIL_HALF, t.LI1_RAIL_HALF), 'VPWR': (t.ROW_HEIGHT - t.LI1_RAIL_HALF, t.ROW_HEIGHT + t.LI1_RAIL_HALF)}
+        for layer, space, rule in (('li1', r.li_space, 'li.3'), ('poly', r.poly_space, 'poly.2'), ('met1', r.met1_space, 'm1.2')):
+            nets = self.regions(layer)
+            if layer in ('li1', 'met1'):
+                grow = 0 if layer == 'li1' else t.MET1_RAIL_HALF - t.LI1_RAIL_HALF
+                for net, (y0, y1) in rails.items():
+                    nets.setdefault(net, db.Region()).insert(db.Box(0, y0 - grow, self.width, y1 + grow))
+            merged = {net: region.merged() for net, region in nets.items()}
+            names = sorted(merged)
+            for i, a in enumerate(names):
+                for b in names[i + 1:]:
+                    short = merged[a] & merged[b]
+                    if not short.is_empty():
+                        self.fail(f'{layer} of {a} and {b} touch near {short.bbox().center()}')
+            everything = db.Region()
+            for region in merged.values():
+                everything += region
+            gaps = everything.merged().isolated_check(space)
+            if not gaps.is_empty():
+                edge = next(iter(gaps.each())).first
+                self.fail(f'{layer} breaks {rule} near ({edge.p1.x}, {edge.p1.y})')
+        diff = db.Region()
+        for s in self.shapes:
+            if s.layer == 'diff':
+                diff.insert(db.Box(s.x0, s.y0, s.x1, s.y1))
+        diff.merge()
+        gaps = diff.isolated_check(r.diff_space)
+        if not gaps.is_empty():
+            edge = next(iter(gaps.each())).first
+            self.fail(f'diffusion breaks difftap.3 near ({edge.p1.x}, {edge.p1.y})')
+        poly = db.Region()
+        for region in self.regions('poly').values():
+            poly += region
+        contacts = db.Region()
+        for s in self.shapes:
+            if s.layer == 'licon1' and not (db.Region(db.Box(s.x0, s.y0, s.x1, s.y1)) & diff).is_empty():
+                contacts.insert(db.Box(s.x0, s.y0, s.x1, s.y1))
+        if not (contacts & poly).is_empty() or not contacts.separation_check(poly, r.licon_gate).is_empty():
+            self.fail('a diffusion contact comes within licon.11 of a gate')
+        if min(s.x0 for s in self.shapes) < 0 or max(s.x1 for s in self.shapes) > self.width:
+            self.fail('the drawing overruns the cell box')
+
+    def labels(self):
+        # each signal port is labelled on the first li1 of its net
+        signals = [p for p in self.ports if p not in SUPPLIES]
+        placed = []
+        for port in signals:
+            shape = next((s for s in self.shapes if s.layer == 'li1' and s.net == port), None)
+            if shape is None:
+                self.fail(f'port {port} has no li1')
+            placed.append((port, (shape.x0 + shape.x1) // 2, (shape.y0 + shape.y1) // 2))
+        return placed
+
+    def run(self):
+        self.read_columns()
+        self.match_devices()
+        self.rows_and_levels()
+        self.build_slots()
+        self.read_wires()
+        self.place()
+        self.draw()
+        self.check()
+        return self
+
+    def write(self, path):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(self.cell)
+        for s in self.shapes:
+            top.shapes(layout.layer(*t.LAYERS[s.layer])).insert(db.Box(s.x0, s.y0, s.x1, s.y1))
+        for text, x, y in self.labels():
+            top.shapes(layout.layer(*t.LAYERS['li1_label'])).insert(db.Text(text, x, y))
+        top.shapes(layout.layer(*t.LAYERS['pr_boundary'])).insert(db.Box(0, 0, self.width, t.ROW_HEIGHT))
+        layout.write(str(path))
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with path.open('rb') as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DrawError(f'{path} is missing') from None
+    except tomllib.TOMLDecodeError as error:
+        raise DrawError(f'{path}: {error}') from None
+
+
+def draw(cell, source, schematic, rules=RULES):
+    if isinstance(source, (str, Path)):
+        origin = Path(source).name
+        source = load(source)
+    else:
+        origin = 'source'
+    return Drawer(cell, source, schematic, rules, origin).run()
+
+
+def main():
+    parser = argparse.ArgumentParser(prog='python -m ubslack.drawer')
+    parser.add_argument('cell')
+    parser.add_argument('gds')
+    parser.add_argument('--cells', default=str(Path(__file__).resolve().parent.parent / 'cells'))
+    args = parser.parse_args()
+    cells = Path(args.cells)
+    try:
+        drawing = draw(args.cell, cells / f'{args.cell}.layout', cells / f'{args.cell}.spice')
+    except DrawError as error:
+        sys.exit(str(error))
+    drawing.write(args.gds)
+    print(f'{args.cell}: {drawing.width / 1000:.2f} um wide')
+
+
+if __name__ == '__main__':
+    main()
