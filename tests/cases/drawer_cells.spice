@@ -1,0 +1,15 @@
+* two inverters in a chain
+.subckt drawer_chain A VGND VNB VPB VPWR Y
+XMN1 Y1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN2 Y Y1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 Y Y1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+
+* two inverters side by side
+.subckt drawer_pair A B VGND VNB VPB VPWR Y Z
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN2 Z B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
