@@ -162,3 +162,22 @@ def test_dutytrim_source_fits_seven_sites(tmp_path):
     layout.read(str(tmp_path / 'ub_dutytrim_1.gds'))
     labels = {shape.text.string for shape in layout.top_cell().shapes(layout.layer(*t.LAYERS['li1_label'])).each()}
     assert labels == {'CK', 'CKD', 'LOW', 'Y'}
+
+
+# split gates
+
+def test_transmission_gate_has_two_poly_pieces():
+    source = {'columns': [
+        {'node': 'A'},
+        {'gate': ['S', 'SB'], 'contacts': {'n': {'row': 'bottom'}, 'p': {'row': 'top'}}},
+        {'node': 'Y'},
+    ]}
+    drawing = draw('drawer_pass', source, SCHEMATIC)
+    gate = drawing.gate_slot[1].x
+    poly = db.Region()
+    for shape in drawing.shapes:
+        if shape.layer == 'poly' and shape.x0 <= gate <= shape.x1:
+            poly.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+    pieces = sorted((p.bbox() for p in poly.merged().each()), key=lambda b: b.bottom)
+    assert len(pieces) == 2
+    assert pieces[1].bottom - pieces[0].top >= RULES.poly_space

@@ -143,8 +143,8 @@ class Drawer:
             kind = 'node' if 'node' in item else 'gate' if 'gate' in item else None
             if kind is None:
                 self.fail(f'column {item} is neither a node, a gate nor a break')
-            if kind != expect:
-                self.fail(f'a {kind} cannot follow a {kind}, at item {len(self.sequence) + 1}')
+            if kind != ('node' if broken is not None else expect):
+                self.fail(f'item {len(self.sequence) + 1}, a {kind}, is out of turn')
             if kind == 'node':
                 i = len(self.nodes)
                 where = f'node {i}'
@@ -280,9 +280,11 @@ class Drawer:
         self.gate_slot = {}
         default = nm(self.source['step']) if 'step' in self.source else 0
 
-        def add(kind, index, floor_from, step=None):
+        def add(kind, index, floor_from, step=None, floating=False):
+            # a lane or a shifted contact starts from its own node or gate, with no step
             stated = step is not None
-            slot = Slot(kind, index, len(self.slots), floor_from, nm(step) if stated else default, stated)
+            step = 0 if floating else nm(step) if stated else default
+            slot = Slot(kind, index, len(self.slots), floor_from, step, stated)
             self.slots.append(slot)
             return slot
 
@@ -293,30 +295,29 @@ class Drawer:
                 slot = add('node', index, previous, node['step'])
                 self.node_slot[index] = slot
                 if node['lane']:
-                    self.lane_slot[index] = add('lane', index, slot)
-                    self.lane_slot[index].step = 0
+                    self.lane_slot[index] = add('lane', index, slot, floating=True)
             else:
                 gate = self.gates[index - 1]
                 slot = add('gate', index, previous, gate['step'])
                 self.gate_slot[index] = slot
                 for side, contact in gate['contacts'].items():
                     if contact.get('shift') == 'right' and contact.get('join') != 'next':
-                        self.contact_slot[(index, side)] = add('contact', index, slot)
-                        self.contact_slot[(index, side)].step = 0
+                        self.contact_slot[(index, side)] = add('contact', index, slot, floating=True)
             previous = slot
 
-    def endpoint_slot(self, text, where):
+    def endpoint(self, text, where):
         words = text.split()
-        if len(words) != 2 or words[0] not in ('gate', 'node', 'lane') or not words[1].isdigit():
-            self.fail(f'{where}: endpoint {text!r} is not "gate K" or "lane I"')
+        if len(words) not in (2, 3) or words[0] not in ('gate', 'lane') or not words[1].isdigit():
+            self.fail(f'{where}: endpoint {text!r} is not "gate K", "gate K n", "gate K p" or "lane I"')
         index = int(words[1])
         if words[0] == 'gate':
-            if index not in self.gate_slot:
-                self.fail(f'{where}: there is no gate {index}')
-            return ('gate', index)
-        if index not in self.lane_slot:
+            side = words[2] if len(words) == 3 else 'both'
+            if index not in self.gate_slot or side not in self.gates[index - 1]['contacts']:
+                self.fail(f'{where}: gate {index} has no {"" if side == "both" else side + " "}contact')
+            return ('gate', index, side)
+        if len(words) == 3 or index not in self.lane_slot:
             self.fail(f'{where}: node {index} has no lane')
-        return ('lane', index)
+        return ('lane', index, None)
 
     def read_wires(self):
         self.wires = []
@@ -326,32 +327,27 @@ class Drawer:
             track = wire.get('track')
             if not isinstance(track, int) or not 1 <= track <= 6:
                 self.fail(f'{where} needs a track from 1 to 6')
-            ends = [self.endpoint_slot(e, where) for e in wire.get('between', [])]
+            ends = [self.endpoint(e, where) for e in wire.get('between', [])]
             if len(ends) != 2:
                 self.fail(f'{where} needs two endpoints in between')
-            for kind, index in ends:
-                owner = self.contact_net(index) if kind == 'gate' else self.nodes[index]['nets']['n']
+            for kind, index, side in ends:
+                owner = self.gates[index - 1]['nets'][side if side in ROWS else 'n'] if kind == 'gate' \
+                    else self.nodes[index]['nets']['n']
                 if owner != net:
                     self.fail(f'{where} carries {net} but its end {kind} {index} is {owner}')
             self.wires.append({'net': net, 'track': track, 'ends': ends})
-
-    def contact_net(self, k):
-        contacts = self.gates[k - 1]['contacts']
-        if 'both' not in contacts:
-            self.fail(f'gate {k} has no single contact for a wire to reach')
-        return self.gates[k - 1]['nets']['n']
 
     def contact_position(self, k, side):
         # the slot that a gate's contact sits on, and its order along the row
         contact = self.gates[k - 1]['contacts'][side]
         if contact.get('join') == 'next':
-            return self.node_slot[k]
+            return self.node_slot[self.gates[k - 1]['right']]
         return self.contact_slot.get((k, side), self.gate_slot[k])
 
     def end_order(self, end):
-        kind, index = end
+        kind, index, side = end
         if kind == 'gate':
-            return self.contact_position(index, 'both').order
+            return self.contact_position(index, side).order
         return self.lane_slot[index].order
 
     # shapes of each slot, relative to its x
@@ -369,7 +365,7 @@ class Drawer:
         # li1 rises to each track that a wire of this contact runs on, else it runs along the
         # column unless another net's wire passes within li.3 above or below
         low, high = y - r.li_end, y + r.licon + r.li_end
-        tracks = [w['track'] for w in self.wires if ('gate', k) in w['ends'] and side == 'both']
+        tracks = [w['track'] for w in self.wires if ('gate', k, side) in w['ends']]
         for track in tracks:
             low = min(low, track_y(track) - half)
             high = max(high, track_y(track) + half)
@@ -401,6 +397,8 @@ class Drawer:
                 y = self.contact_y[row]
                 shapes.append(Shape('dlicon', net, -half, y, half, y + r.licon, group))
                 low, high = self.pad_y[row]
+                if net in RAILS.values() and net != RAILS[row]:
+                    self.fail(f'node {i} puts {net} in the {row} row, which has no {net} rail')
                 if net == RAILS[row]:
                     low, high = (0, high) if row == 'n' else (low, t.ROW_HEIGHT)
                 shapes.append(Shape('li1', net, -half, low, half, high, group))
@@ -441,7 +439,7 @@ class Drawer:
         return shapes
 
     def split_cut(self, k):
-        # a split gate is cut halfway between its n and p contacts
+        # a split gate's poly stops at its n contact's pad and starts again at its p contact's pad
         contacts = self.gates[k - 1]['contacts']
         if set(contacts) != {'n', 'p'}:
             self.fail(f'gate {k} has split nets and needs an n and a p contact')
@@ -453,64 +451,53 @@ class Drawer:
 
     # placement
 
-    def conflict(self, placed, new, dx):
-        # the x that the new shape needs so as to keep its rule from a placed one
+    def clearance(self, placed, new):
+        # the x that the new shape needs so as to keep its rule from a placed one, and the rule
         r = self.rules
         if placed.group == new.group:
             return None
         layers = {placed.layer, new.layer}
-        if len(layers) == 1 and placed.layer in ('poly', 'li1', 'diff'):
-            space = r.space(placed.layer)
+        if layers == {'poly'}:
+            space, rule = r.poly_space, 'poly.2'
+        elif layers == {'li1'}:
+            space, rule = r.li_space, 'li.3'
+        elif layers == {'diff'} and placed.group[1] == new.group[1]:
+            space, rule = r.diff_space, 'difftap.3 with licon.5a'
         elif layers == {'dlicon', 'poly'}:
-            space = r.licon_gate
+            space, rule = r.licon_gate, 'licon.11'
         else:
-            return None
-        if placed.layer == 'diff' and placed.group[1] != new.group[1]:
             return None
         if new.y0 - placed.y1 >= space or placed.y0 - new.y1 >= space:
             return None
-        return placed.x1 + space - new.x0
+        return placed.x1 + space - new.x0, rule
+
+    def stacked_step(self, slot):
+        # a node without contacts holds its two gates apart by poly.7, which is more than poly.2
+        before = slot.floor_from
+        if before is None:
+            return None
+        node = self.nodes[slot.index] if slot.kind == 'node' else self.nodes[before.index] if before.kind == 'node' else None
+        if {before.kind, slot.kind} == {'node', 'gate'} and not node['contacts']:
+            return before.x + (self.length + self.rules.diff_overhang) // 2, 'poly.7'
+        return None
 
     def place(self):
         placed = []
         for slot in self.slots:
             shapes = self.slot_shapes(slot)
-            floor = 0 if slot.floor_from is None else slot.floor_from.x
-            if slot.kind in ('node', 'gate'):
-                floor += slot.step
-            needed = floor if slot.floor_from is not None else 0
-            culprit = None
-            stack = self.stacked_step(slot)
-            if stack is not None and slot.floor_from.x + stack > needed:
-                needed = slot.floor_from.x + stack
-                culprit = (Shape('diff', '', 0, 0, 0, 0), Shape('diff', '', 0, 0, 0, 0))
-            for shape in shapes:
-                for other in placed:
-                    x = self.conflict(other, shape, 0)
-                    if x is not None and x > needed:
-                        needed, culprit = x, (other, shape)
+            floor = needed = 0 if slot.floor_from is None else slot.floor_from.x + slot.step
+            reason = None
+            candidates = [self.stacked_step(slot)]
+            candidates += [self.clearance(other, shape) for shape in shapes for other in placed]
+            for candidate in candidates:
+                if candidate is not None and candidate[0] > needed:
+                    needed, reason = candidate
             if slot.stated and needed > floor:
-                other, shape = culprit
                 self.fail(f'{slot.name} is stated {slot.step / 1000:.3f} um from {slot.floor_from.name}, '
-                          f'but its {shape.layer} needs {(needed - slot.floor_from.x) / 1000:.3f} um '
-                          f'for {self.rule_name(other, shape)}')
+                          f'but needs {(needed - slot.floor_from.x) / 1000:.3f} um for {reason}')
             slot.x = needed
             slot.shapes = [s.moved(needed) for s in shapes]
             placed += slot.shapes
-
-    def stacked_step(self, slot):
-        # a node without contacts between two gates holds them poly.7 apart
-        pair = (slot.floor_from.kind if slot.floor_from else None, slot.kind)
-        if pair == ('gate', 'node') and not self.nodes[slot.index]['contacts']:
-            return (self.length + self.rules.diff_overhang) // 2
-        if pair == ('node', 'gate') and not self.nodes[slot.floor_from.index]['contacts']:
-            return (self.length + self.rules.diff_overhang) // 2
-        return None
-
-    def rule_name(self, a, b):
-        if a.layer == b.layer == 'diff':
-            return 'poly.7' if a.x0 == a.x1 else 'difftap.3 with licon.5a'
-        return {'poly': 'poly.2', 'li1': 'li.3', 'dlicon': 'licon.11'}.get(a.layer if a.layer == b.layer else 'dlicon')
 
     # drawing
 
@@ -574,9 +561,9 @@ class Drawer:
         self.place_in_cell()
 
     def end_x(self, end):
-        kind, index = end
+        kind, index, side = end
         if kind == 'gate':
-            return self.contact_position(index, 'both').x
+            return self.contact_position(index, side).x
         return self.lane_slot[index].x
 
     def draw_met1(self, x):

@@ -13,3 +13,9 @@ XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN2 Z B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
+
+* a transmission gate
+.subckt drawer_pass A S SB VGND VNB VPB VPWR Y
+XMN1 Y S A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y SB A VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
