@@ -152,6 +152,8 @@ class Drawer:
                 for net in nets.values():
                     self.known(net, where)
                 contact = item.get('contact', True)
+                if contact not in (True, False, *ROWS):
+                    self.fail(f'{where}: contact is true, false, "n" or "p", not {contact!r}')
                 rows = ROWS if contact is True else () if contact is False else (contact,)
                 step = item.get('step')
                 if broken is not None:
