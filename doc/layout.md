@@ -2,7 +2,7 @@
 
 ## Flow
 
-A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn by a gdstk script of its own, `cells/CELL.layout.py`. Either is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated and ub_dutytrim_1 is drawn. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and a drawn cell's script takes their place.
+A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads, or a gdstk script of its own, `cells/CELL.layout.py`. Either way the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated and ub_dutytrim_1 is drawn from its layout source. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer or the script takes their place in a drawn cell.
 
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
@@ -14,7 +14,66 @@ The same sources give the same layout on every run. lclayout orders its routing 
 
 ## Drawn cells
 
-A drawing script writes the cell at its final place, with its prBoundary on the site grid, its devices, poly, licons, li1, mcons and met1, and an li1 label for each signal port on that port's li1. It leaves the rails, wells, implants, npc, markers and pins to the finisher, which takes the drawing without shifting or widening it. The script works out its coordinates from the kit's rules in the technology file and a few named rows and levels, so that a resized device or a moved column is one change. A script that fails, or writes no GDS, stops the build.
+A drawn cell is written at its final place, with its prBoundary on the site grid, its devices, poly, licons, li1, mcons and met1, and an li1 label for each signal port on that port's li1. The rails, wells, implants, npc, markers and pins are left to the finisher, which takes the drawing without shifting or widening it. A source that the drawer refuses, or a script that fails or writes no GDS, stops the build. The source is preferred, since it states only the topology, and a resized device or a moved column needs no new coordinates. A script works out its own coordinates from the kit's rules.
+
+## Drawer
+
+### Design
+
+The drawer draws one single-height piece of the hd template, with one diffusion strip or more in each row and the gate columns across both rows. Its source names the nets and the order of the columns, and the drawer places them from left to right. Each column goes as far left as the kit's rules allow against everything already placed, which is a one-dimensional compaction. The devices, their widths and lengths come from the schematic `cells/CELL.spice`. The drawer checks its drawing for shorts and for the spacing rules of li1, poly, met1 and diffusion and for licon.11 before it writes the GDS, and the finisher and signoff then judge it in full.
+
+### Source
+
+The source is a TOML file. Its `columns` list the strips from left to right as nodes and gates in turn, with a break between two nodes where the strip ends. Gates are numbered from 1 and nodes from 0 in that order, across breaks.
+
+| entry | states |
+|---|---|
+| `node` | the net of a source or drain node, or a pair of the n and the p net |
+| `node`, `contact` | `false` for a node between stacked gates, `"n"` or `"p"` for a contact in one row only, contacts in both rows otherwise |
+| `node`, `lane` | a vertical li1 wire joining the node's contacts in both rows |
+| `gate` | the gate net, or a pair of the n and the p net for a transmission gate |
+| `gate`, `contact` | a poly contact on the row `bottom`, `middle` or `top`, moved sideways off its column where a neighbour needs it (`shift = "right"`), or centred over the next node and joined in poly to the next gate (`join = "next"`) |
+| `gate`, `contacts` | the two contacts of a gate with split nets, as `n` and `p` |
+| `break` | a diffusion break between the two nodes either side of it |
+| `step` | on a column or a break, its distance in um from the column before it, which fails if the rules need more; at the top of the source, the least step between neighbouring columns |
+| `sites` | the cell width in sites, which fails if the columns need more |
+| `[[wire]]` | an li1 wire of `net` on `track` 1 to 6, `between` two of `gate K`, `gate K n`, `gate K p` and `lane I` |
+| `[[met1]]` | a met1 row of `net` along the n or p mcon row over the listed `nodes`, or a met1 column over `node` joining its two rows |
+
+Each gate column asks for an nfet and a pfet with its gate nets between the nets of the nodes either side. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
+
+### Rows and levels
+
+| item | y |
+|---|---|
+| n diffusion | from 0.235 um up, as wide as the widest nfet |
+| p diffusion | down from 2.46 um, as wide as the widest pfet |
+| mcon rows | on the li1 tracks at 0.51 um and 2.21 um, where their met1 keeps m1.2 from the rails |
+| diffusion contacts | as near their rail as licon.5c allows while their li1 still covers the mcon row |
+| poly contact row `bottom` | licon.14 above the n diffusion |
+| poly contact row `top` | 0.235 um below the p diffusion (licon.9 with psdm.5a) |
+| poly contact row `middle` | halfway between the two |
+| wires | on the li1 tracks at y = 0.17 + 0.34 j um |
+
+A wider device moves only its own diffusion edge and, if it is the widest in its row, the poly contact row on that side. The columns stay where they are.
+
+### Steps between columns
+
+A poly contact draws a 0.27 by 0.33 um poly pad (licon.8 at its sides, licon.8a at its ends). Its li1 rises along the column to the tracks of its wires, and otherwise runs along the column where no wire of another net passes within li.3, or across it where one does. A supply node runs li1 to its rail, and a lane joins its node's two contacts.
+
+| step | least value | rule |
+|---|---|---|
+| diffusion contact to gate | 0.215 um at L = 0.15 um | licon.11 |
+| gate to gate over a node without contacts | 0.40 um at L = 0.15 um | poly.7, 0.25 um of diffusion between them |
+| contact to contact across a break | 0.52 um | difftap.3, with licon.5a at the break side |
+| li1 wire or lane to a poly contact's li1 beside it | 0.34 um | li.1 and li.3 |
+| poly pad to a pad or a gate of another net | the pad's half width and poly.2 | poly.2 |
+
+Where a lane passes a poly contact in the next gate column, the lane or that column moves to 0.34 um from the contact, and elsewhere the step is the least that the rules allow, or the source's `step` where it is larger. At `step = 0.23` the columns fall on the half pitch of the li1 tracks.
+
+### Cell box
+
+The drawing is moved right until every shape keeps half its spacing rule from the left edge, so that the diffusion keeps half of difftap.3 from the neighbour's. The width is the next whole number of sites that keeps the same margin on the right. A met1 column stands on the nearest li1 track, so that its mcons are access points.
 
 ## Technology file
 

@@ -45,7 +45,7 @@ The rising output follows a falling yb, pulled down through two nfets in series,
 
 ## Layout
 
-The layout is drawn by the gdstk script `cells/ub_dutytrim_1.layout.py` and finished as described in [layout.md](layout.md). lclayout routed none of its attempts at this circuit, in six and eight columns, with its own placer and eight committed placements, and with hash seeds 1 to 13. The cell is one diffusion strip in each row with no break, on six gate columns.
+The layout is drawn by the drawer from the layout source `cells/ub_dutytrim_1.layout` and finished as described in [layout.md](layout.md). lclayout routed none of its attempts at this circuit, in six and eight columns, with its own placer and eight committed placements, and with hash seeds 1 to 13. The cell is one diffusion strip in each row with no break, on six gate columns.
 
 | column | gate | left node | right node |
 |---|---|---|---|
@@ -56,7 +56,7 @@ The layout is drawn by the gdstk script `cells/ub_dutytrim_1.layout.py` and fini
 | 5 | CKD | nx1, px1 | yb |
 | 6 | LOW | yb | nx2, px2 |
 
-The two CK columns share one poly bridge and contact across the supply node between them. The two CKD columns are joined on li1 above the CK contact. nx2 and px2, which appear at both ends of the strip, are joined on met1 along their rows, and Y joins its two rows on met1 at the left edge, which leaves the channel free for the inverter's gate contact. yb runs up beside its node and back over the rows to the inverter on li1.
+The two CK columns share one poly bridge and contact across the supply node between them. The two CKD columns are joined on li1 above the CK contact, and their contacts move right off their columns to clear the inverter's contact and the CK bridge. nx2 and px2, which appear at both ends of the strip, are joined on met1 along their rows, and Y joins its two rows on met1 at the left edge, which leaves the channel free for the inverter's gate contact. yb runs up a lane beside its node and back over the rows to the inverter on li1, and LOW's contact moves right to clear that lane.
 
 | item | value |
 |---|---|
@@ -64,18 +64,18 @@ The two CK columns share one poly bridge and contact across the supply node betw
 | area | 8.7584 um2 |
 | sky130_fd_sc_hd__maj3_1 | 10.0096 um2 (8 sites) |
 | ratio to maj3_1 | 0.875 |
-| access points in R0 and MX | CK 1, CKD 3, LOW 1, Y 1 |
+| access points in R0 and MX | CK 1, CKD 3, LOW 1, Y 2 |
 
-The area is signoff's figure and the access points are those that `make layout` printed, both on commit 743b4d4.
+The area is signoff's figure and the access points are those that `make layout` printed, both on commit 752dbcd.
 
 ## Timing
 
-The table gives the delays of the typical Liberty, `lib/ubslack__tt_025C_1v80.lib` as `make liberty` wrote it at commit 743b4d4, at an input slew of 0.0531 ns and a load of 0.0005 pF, the first load of both cells' tables. Beside them are those of sky130_fd_sc_hd__maj3_1 from the kit's Liberty at the same point. The arc of CK is compared with the arc of A of maj3_1.
+The table gives the delays of the typical Liberty, `lib/ubslack__tt_025C_1v80.lib` as `make liberty` wrote it at commit d96cc66, at an input slew of 0.0531 ns and a load of 0.0005 pF, the first load of both cells' tables. Beside them are those of sky130_fd_sc_hd__maj3_1 from the kit's Liberty at the same point. The arc of CK is compared with the arc of A of maj3_1.
 
 | cell | rising Y | falling Y | falling less rising |
 |---|---|---|---|
 | ub_dutytrim_1, CK to Y | 0.124 ns | 0.174 ns | 0.050 ns |
-| ub_dutytrim_1, CKD to Y | 0.132 ns | 0.171 ns | 0.039 ns |
+| ub_dutytrim_1, CKD to Y | 0.133 ns | 0.172 ns | 0.040 ns |
 | sky130_fd_sc_hd__maj3_1, A to X | 0.127 ns | 0.318 ns | 0.191 ns |
 
 The trimmed high phase runs from the rise of Y that CKD causes to the fall that CK causes, so it is longer than T/2 - d by the difference of these two delays, and the same holds for the low phase.
