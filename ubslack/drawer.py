@@ -189,6 +189,10 @@ class Drawer:
         if expect != 'gate' or broken is not None:
             self.fail('the columns must end with a node')
 
+        for i in range(len(self.nodes)):
+            if not any(i in (g['left'], g['right']) for g in self.gates):
+                self.fail(f'node {i} has no gate beside it')
+
         # a break leaves the nodes either side of it as strip ends, which need their contacts
         ends = {0, len(self.nodes) - 1} | self.breaks | {i - 1 for i in self.breaks}
         for i in sorted(ends):
@@ -520,10 +524,10 @@ class Drawer:
 
         # diffusion, a box under each gate and one over each node reaching its gates or its strip ends
         for row in ROWS:
-            for k, gate in enumerate(self.gates, 1):
+            for k in range(1, len(self.gates) + 1):
                 y0, y1 = self.diffusion_y(row, self.widths[(k, row)])
                 self.box('diff', '', x[('gate', k)] - gate_half, y0, x[('gate', k)] + gate_half, y1)
-            for i, node in enumerate(self.nodes):
+            for i in range(len(self.nodes)):
                 beside = [(k, g) for k, g in enumerate(self.gates, 1) if i in (g['left'], g['right'])]
                 y0, y1 = self.diffusion_y(row, max(self.widths[(k, row)] for k, _ in beside))
                 left = next((x[('gate', k)] + gate_half for k, g in beside if g['right'] == i), None)
@@ -704,6 +708,7 @@ class Drawer:
         self.place()
         self.draw()
         self.check()
+        self.label_points = self.labels()
         return self
 
     def write(self, path):
@@ -712,7 +717,7 @@ class Drawer:
         top = layout.create_cell(self.cell)
         for s in self.shapes:
             top.shapes(layout.layer(*t.LAYERS[s.layer])).insert(db.Box(s.x0, s.y0, s.x1, s.y1))
-        for text, x, y in self.labels():
+        for text, x, y in self.label_points:
             top.shapes(layout.layer(*t.LAYERS['li1_label'])).insert(db.Text(text, x, y))
         top.shapes(layout.layer(*t.LAYERS['pr_boundary'])).insert(db.Box(0, 0, self.width, t.ROW_HEIGHT))
         layout.write(str(path))

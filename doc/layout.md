@@ -40,7 +40,7 @@ The source is a TOML file. Its `columns` list the strips from left to right as n
 | `[[wire]]` | an li1 wire of `net` on `track` 1 to 6, `between` two of `gate K`, `gate K n`, `gate K p` and `lane I` |
 | `[[met1]]` | a met1 row of `net` along the n or p mcon row over the listed `nodes`, or a met1 column over `node` joining its two rows |
 
-Each gate column asks for an nfet and a pfet with its gate nets between the nets of the nodes either side. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
+Each gate column asks for an nfet and a pfet with its gate nets between the nets of the nodes either side, and a break cuts both rows at once. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
 
 ### Rows and levels
 
@@ -51,7 +51,7 @@ Each gate column asks for an nfet and a pfet with its gate nets between the nets
 | mcon rows | on the li1 tracks at 0.51 um and 2.21 um, where their met1 keeps m1.2 from the rails |
 | diffusion contacts | as near their rail as licon.5c allows while their li1 still covers the mcon row |
 | poly contact row `bottom` | licon.14 above the n diffusion |
-| poly contact row `top` | 0.235 um below the p diffusion (licon.9 with psdm.5a) |
+| poly contact row `top` | below the p diffusion by the p-diffusion to poly licon spacing of the technology file |
 | poly contact row `middle` | halfway between the two |
 | wires | on the li1 tracks at y = 0.17 + 0.34 j um |
 
@@ -67,9 +67,9 @@ A poly contact draws a 0.27 by 0.33 um poly pad (licon.8 at its sides, licon.8a 
 | gate to gate over a node without contacts | 0.40 um at L = 0.15 um | poly.7, 0.25 um of diffusion between them |
 | contact to contact across a break | 0.52 um | difftap.3, with licon.5a at the break side |
 | li1 wire or lane to a poly contact's li1 beside it | 0.34 um | li.1 and li.3 |
-| poly pad to a pad or a gate of another net | the pad's half width and poly.2 | poly.2 |
+| poly pad to any poly not joined to it | poly.2 between their edges | poly.2 |
 
-Where a lane passes a poly contact in the next gate column, the lane or that column moves to 0.34 um from the contact, and elsewhere the step is the least that the rules allow, or the source's `step` where it is larger. At `step = 0.23` the columns fall on the half pitch of the li1 tracks.
+Where a lane passes a poly contact in the next gate column, the lane or that column moves to 0.34 um from the contact, and elsewhere the step is the least that the rules allow, or the source's `step` where it is larger. At `step = 0.23` the columns keep the half pitch of the li1 tracks.
 
 ### Cell box
 
