@@ -127,7 +127,7 @@ def test_unknown_net_fails():
 def test_device_the_schematic_lacks_fails():
     source = copy.deepcopy(CHAIN)
     source['columns'][4] = {'node': ['Y', 'VPWR']}
-    with pytest.raises(DrawError, match='gate 2 asks for an pfet with gate Y1 between VPWR and VPWR'):
+    with pytest.raises(DrawError, match='gate 2 asks for a pfet with gate Y1 between VPWR and VPWR'):
         draw('drawer_chain', source, SCHEMATIC)
 
 

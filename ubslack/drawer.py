@@ -226,7 +226,8 @@ class Drawer:
                 found = next((d for d in unused if kind in d['model'] and d['gate'] == want[0]
                               and {d['drain'], d['source']} == want[1]), None)
                 if found is None:
-                    self.fail(f'gate {k} asks for an {kind} with gate {want[0]} between {left["nets"][row]} '
+                    article = 'an' if kind == 'nfet' else 'a'
+                    self.fail(f'gate {k} asks for {article} {kind} with gate {want[0]} between {left["nets"][row]} '
                               f'and {right["nets"][row]}, which the schematic of {self.cell} lacks')
                 unused.remove(found)
                 self.widths[(k, row)] = nm(found['w'])
