@@ -22,10 +22,11 @@ Cerr err 0 2f
 set num_threads=1
 save q err
 
-* A point is covered where Q ends at D's new level or ERR is high, 2 ns after the later of the
-* CK rise and D's edge, by when D0, a slow ramp and ERR_N's discharge have settled at ss. The
-* coarse sweep runs from 0.8 ns before the CK rise to 0.2 ns after it, at least 0.18 ns beyond
-* every boundary found, and each boundary is then bisected twice, to 5 ps.
+* A point is covered where Q ends at D's new level or ERR is high, 2.5 ns after the later of the
+* CK rise and D's edge. A 1.5 ns ramp at ss_100C_1v60 needs more than 1.6 ns there, and the rest
+* is kept for the extracted cell. The coarse sweep runs from 0.8 ns before the CK rise to 0.2 ns
+* after it, at least 0.18 ns beyond every boundary found, and each boundary is then bisected
+* twice, to 5 ps.
 let high = @vpwr[dc]
 let upper = 0.9 * high
 let lower = 0.1 * high
@@ -99,9 +100,9 @@ foreach rising 1 0
         let dstart = 2.8n - probe - dramp / 2
         let dstop = dstart + dramp
         alter @vd[pwl] = [ 0 $&from $&dstart $&from $&dstop $&to ]
-        let stop = 4.8n
+        let stop = 5.3n
         if probe lt 0
-          let stop = 4.8n - probe
+          let stop = 5.3n - probe
         end
         tran 20p $&stop 0 40p
         let last = length(time) - 1

@@ -155,7 +155,7 @@ The fourth round of "Design review of the plan" raised R24 to R28, after a sweep
    * - R27
      - A fine sweep of 8 cases at 2 corners, run again in the fault's copy, would fill the sign-off stage.
      - medium
-     - The bench checks 51 points 20 ps apart in each case, from 0.8 ns before the CK rise to 0.2 ns after it, and bisects each boundary twice, to 5 ps. It moves its sources with ``alter`` in one ngspice session, so the models are read once a corner, and ends each transient 2 ns after the later of the CK rise and D's edge.
+     - The bench checks 51 points 20 ps apart in each case, from 0.8 ns before the CK rise to 0.2 ns after it, and bisects each boundary twice, to 5 ps. It moves its sources with ``alter`` in one ngspice session, so the models are read once a corner, and ends each transient 2.5 ns after the later of the CK rise and D's edge.
      - The bench's time in the sign-off stage's wall time, which CI prints.
    * - R28
      - In the block in FDM, P[0] settles inside the high phase that launched it, so ERR[0] rises on correct data.

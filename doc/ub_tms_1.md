@@ -215,11 +215,11 @@ The figures are from `signoff sim signoff/ubslack.toml window --schematic` at ea
 
 ## Forward-mode coverage
 
-In FDM every D edge must give either the new Q or a raised ERR. The fdm_setup bench (`benches/fdm_setup.sp`) sweeps one D edge across the CK rise with M low and RN_ERR high, for both edges of D, D slews of 0.01 and 1.5 ns and CK slews of 0.05 and 0.3 ns, 20% to 80%. Each case checks 51 points 20 ps apart, from 0.8 ns before the CK rise to 0.2 ns after it, and then bisects each boundary twice, to 5 ps. A point is read 2 ns after the later of the CK rise and D's edge. Setup is the latest D edge with Q right and the offset the earliest with ERR high, both in ps before the CK rise at half supply, and the margin is the offset less the setup. The bench prints covered as 1 where every point of every case gives Q right or ERR high and every margin is at least 25 ps, and the project's row fdm_setup_covered requires it at both corners.
+In FDM every D edge must give either the new Q or a raised ERR. The fdm_setup bench (`benches/fdm_setup.sp`) sweeps one D edge across the CK rise with M low and RN_ERR high, for both edges of D, D slews of 0.01 and 1.5 ns and CK slews of 0.05 and 0.3 ns, 20% to 80%. Each case checks 51 points 20 ps apart, from 0.8 ns before the CK rise to 0.2 ns after it, and then bisects each boundary twice, to 5 ps. A point is read 2.5 ns after the later of the CK rise and D's edge. A 1.5 ns D at ss_100C_1v60 needed more than 1.6 ns, and the rest is kept for the extracted cell. Setup is the latest D edge with Q right and the offset the earliest with ERR high, both in ps before the CK rise at half supply, and the margin is the offset less the setup. The bench prints covered as 1 where every point of every case gives Q right or ERR high and every margin is at least 25 ps, and the project's row fdm_setup_covered requires it at both corners.
 
 CK's max_transition in ub_tms_1's Liberty is 0.3 ns, the slowest CK slew that the bench covers.
 
-The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit 5f84fb3, in ps. The signoff run of CI on commit b76ad55, with the sweep from 0.8 ns before to 0.2 ns after the CK rise, gave the same figures, and the plot is drawn from it. There each corner's session took 81 s on two cores.
+The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit 5f84fb3, in ps. The signoff run of CI on commit b76ad55, with the sweep from 0.8 ns before to 0.2 ns after the CK rise and each point read 2 ns after its later edge, gave the same figures, and the plot is drawn from it. There each corner's session took 81 s on two cores.
 
 | D edge | D slew (ns) | CK slew (ns) | setup, tt | offset, tt | margin, tt | setup, ss | offset, ss | margin, ss |
 |---|---|---|---|---|---|---|---|---|
