@@ -149,7 +149,7 @@ The figures are from `signoff sim signoff/ubslack.toml keeper --schematic --corn
 
 ## Layout plan
 
-The cell is double height, two single-height halves of at most 29 sites each, which fit between the kit's tap columns (the locked row tms_width). Its area goal is 2.5 times sky130_fd_sc_hd__dfrtp_1. The halves are to be drawn with gdstk in the hd template, since lclayout routed none of the sequential and dynamic cells tried.
+The cell is double height, two single-height halves of at most 29 sites each, which fit between the kit's tap columns (the locked row tms_width). Its area goal is 2.5 times sky130_fd_sc_hd__dfrtp_1. The halves are to be drawn by the project's drawer (doc/layout.md) in the hd template, since lclayout routed none of the sequential and dynamic cells tried.
 
 A column carries one nfet and one pfet under one poly line, or under two poly contacts where their gates differ, as in a transmission gate. The count below gives each group's columns and those that hold an nfet alone.
 
