@@ -145,7 +145,7 @@ The fourth round of "Design review of the plan" raised R24 to R28, after a sweep
    * - R25
      - The circuit that covers has 80 devices, which at 1.18 devices a site would need 67.8 sites against the 58 of two halves.
      - high
-     - The split counts columns, diffusion breaks and middle-rail crossings for each half, 29 sites each by columns, with the mode inverter moved to the detector half. A drawn half that comes out wider is cut in the order that the layout work sets, and the benches run again.
+     - The split counts columns, diffusion breaks and middle-rail crossings for each half, 29 sites each by columns, with the mode inverter moved to the detector half. At the recorded flip-flop's rate of 0.34 um li1 steps the halves would need 35 and 36 sites, so a drawn half that comes out wider is cut in the order that the layout work sets, and the benches run again.
      - The split table in doc/ub_tms_1.md, and then the drawn widths in tms_width (not yet built).
    * - R26
      - Feeding the master from the D pin again leaves margins within a sweep step of zero at ss, so that fault might not be caught.

@@ -171,7 +171,7 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 
 The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, and one site for the cell's edges, and rounds up. D0 adds one break to the flip-flop half, since its inverters pair up on shared supply diffusion as d1 with d2, d3 with the stack, and DN's inverter with ERR's driver. The mode inverter moved to the detector half, which alone uses M and mb.
 
-Both halves fit 29 sites by columns with nothing to spare, and neither fits by the density of the recorded flip-flop, which the 80 devices exceed by 9.8 sites in all. The halves are therefore to be drawn at least as densely as one column a site plus breaks. If a drawn half comes out wider, the circuit is cut in the order that the layout work sets, and the benches run again.
+Both halves fit 29 sites by columns with nothing to spare, and neither fits by the density of the recorded flip-flop, which the 80 devices exceed by 9.8 sites in all. The same count gives 18 sites for the recorded flip-flop (13 columns and 3 breaks), which was drawn at 22. The difference came from li1 steps of 0.34 um beside poly contacts, where a plain column step is 0.23 um, and at the same rate per column the halves would need 35 and 36 sites. ub_dutytrim_1, drawn by the drawer, has 6 columns in 7 sites, so the count holds where such steps are rare. The halves are therefore to be drawn at one column a site plus breaks. If a drawn half comes out wider, the circuit is cut in the order that the layout work sets, and the benches run again.
 
 Five nets cross the middle rail: ckb, ckd, DN, ERR_N and the foot of the second stage. CK, M and mb no longer cross, since CK drives only the clock inverter and the mode inverter sits with its loads. The estimate gives the crossings no columns of their own, which the drawn halves will settle.
 
