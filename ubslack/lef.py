@@ -16,6 +16,11 @@ END ubslack_double
 END LIBRARY
 """
 
+# a cell spans one hd row or two, and its height names its site
+SITES = {t.ROW_HEIGHT: 'unithd', 2 * t.ROW_HEIGHT: 'ubslack_double'}
+
+RAIL_USE = {'VGND': 'GROUND', 'VPWR': 'POWER'}
+
 
 class LefError(Exception):
     pass
@@ -49,65 +54,115 @@ def port_layers(shapes):
     return lines
 
 
+def rail_rows(height):
+    # rails lie on every row boundary, VGND on the even ones and VPWR on the odd ones
+    return [(k * t.ROW_HEIGHT, 'VGND' if k % 2 == 0 else 'VPWR') for k in range(height // t.ROW_HEIGHT + 1)]
+
+
+def probe(x, y):
+    return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+
+
+def net_ports(seeds, layers, layer):
+    # metal that the cell joins is one port, and each piece that it leaves apart is a port of its own
+    ports = []
+    for seed in seeds:
+        if any(not port[layer].interacting(seed).is_empty() for port in ports):
+            continue
+        ports.append(net_metal(seed, layers, layer))
+    return ports
+
+
+def supply_rails(gds, name, rows, layers, rail_labels, width):
+    rails = []
+    for y, net in rows:
+        if net != name:
+            continue
+        rail = layers['met1'].interacting(db.Region(db.Box(0, y - 1, width, y + 1)))
+        if rail.is_empty():
+            raise LefError(f'{gds}: no met1 rail for {name} at y = {um(y)} um')
+        named = {text for text, x, y_label in rail_labels if not rail.interacting(probe(x, y_label)).is_empty()}
+        if named != {name}:
+            found = ', '.join(sorted(named)) or 'nothing'
+            raise LefError(f'{gds}: met1 rail at y = {um(y)} um is labelled {found}, not {name}')
+        rails.append(rail)
+    return rails
+
+
+def pin(name, direction, use, ports, abutment=False):
+    lines = [f'  PIN {name}', f'    DIRECTION {direction} ;', f'    USE {use} ;']
+    if abutment:
+        lines.append('    SHAPE ABUTMENT ;')
+    for port in ports:
+        lines += ['    PORT'] + port + ['    END']
+    return lines + [f'  END {name}']
+
+
 def cell_lef(gds, cell_name, ports, outputs):
     try:
         layout, cell, boundary = open_cell(gds, cell_name)
     except CellReadError as error:
         raise LefError(str(error)) from None
 
+    width, height = boundary.width(), boundary.height()
+    if height not in SITES:
+        raise LefError(f'{gds}: cell height {um(height)} um is neither one hd row '
+                       f'({um(t.ROW_HEIGHT)} um) nor two ({um(2 * t.ROW_HEIGHT)} um)')
+    rows = rail_rows(height)
+
     layers = cell_conductors(cell, layout)
     li1_pins = region(cell, layout, 'li1_pin')
-    texts = {text: db.Point(x, y) for text, x, y in labels(cell, layout, 'li1_label')}
+    nwell = region(cell, layout, 'nwell').merged()
+    texts = labels(cell, layout, 'li1_label')
+    rail_labels = labels(cell, layout, 'met1_label')
+    nwell_labels = labels(cell, layout, 'nwell_label')
 
     out = ['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', '',
            f'MACRO {cell_name}',
            '  CLASS CORE ;',
            f'  FOREIGN {cell_name} ;',
            '  ORIGIN 0.000 0.000 ;',
-           f'  SIZE {um(boundary.width())} BY {um(boundary.height())} ;',
+           f'  SIZE {um(width)} BY {um(height)} ;',
            '  SYMMETRY X Y ;',
-           '  SITE unithd ;']
+           f'  SITE {SITES[height]} ;']
 
     # each port takes all of its net's metal, so that only other nets' metal is an obstruction
     nets = []
-    supplies = {
-        'VGND': ('met1', 'GROUND'),
-        'VPWR': ('met1', 'POWER'),
-        'VNB': ('pwell', 'GROUND'),
-        'VPB': ('nwell', 'POWER'),
-    }
     for name in ports:
-        if name in supplies:
-            layer, use = supplies[name]
-            if layer == 'met1':
-                y = 0 if name == 'VGND' else t.ROW_HEIGHT
-                rail = layers['met1'].interacting(db.Region(db.Box(0, y - 1, boundary.width(), y + 1)))
-                if rail.is_empty():
-                    raise LefError(f'{gds}: no met1 rail for {name}')
-                shapes = net_metal(rail, layers, 'met1')
-                nets.append(shapes)
-                out += [f'  PIN {name}', '    DIRECTION INOUT ;', f'    USE {use} ;', '    SHAPE ABUTMENT ;',
-                        '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
-            else:
-                if layer == 'pwell':
-                    box = db.Box(0, -t.LI1_RAIL_HALF, boundary.width(), t.LI1_RAIL_HALF)
-                else:
-                    box = db.Box(-t.NWELL_OVERHANG, t.NWELL[0], boundary.width() + t.NWELL_OVERHANG, t.NWELL[1])
-                out += [f'  PIN {name}', '    DIRECTION INOUT ;', f'    USE {use} ;',
-                        '    PORT', f'      LAYER {layer} ;'] + rects(db.Region(box)) + ['    END', f'  END {name}']
+        if name in RAIL_USE:
+            rails = supply_rails(gds, name, rows, layers, rail_labels, width)
+            shapes = net_ports(rails, layers, 'met1')
+            nets += shapes
+            out += pin(name, 'INOUT', RAIL_USE[name], [port_layers(s) for s in shapes], abutment=True)
             continue
 
-        if name not in texts:
+        # wells
+        if name == 'VPB':
+            seeds = [probe(x, y) for text, x, y in nwell_labels if text == name]
+            well = nwell.interacting(sum(seeds, db.Region())) if seeds else db.Region()
+            if well.is_empty():
+                raise LefError(f'{gds}: VPB has no label on nwell')
+            out += pin(name, 'INOUT', 'POWER', [['      LAYER nwell ;'] + rects(well)])
+            continue
+        if name == 'VNB':
+            # pwell is not drawn, so the substrate pin is the strip under each VGND rail
+            strips = db.Region()
+            for y, net in rows:
+                if net == 'VGND':
+                    strips.insert(db.Box(0, y - t.LI1_RAIL_HALF, width, y + t.LI1_RAIL_HALF))
+            out += pin(name, 'INOUT', 'GROUND', [['      LAYER pwell ;'] + rects(strips)])
+            continue
+
+        seeds = [probe(x, y) for text, x, y in texts if text == name]
+        if not seeds:
             raise LefError(f'{gds}: pin {name} has no label')
-        point = texts[name]
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        if layers['li1'].interacting(probe).is_empty() or li1_pins.interacting(probe).is_empty():
-            raise LefError(f'{gds}: pin {name} has no li1 pin shape under its label')
-        shapes = net_metal(probe, layers)
-        nets.append(shapes)
+        for seed in seeds:
+            if layers['li1'].interacting(seed).is_empty() or li1_pins.interacting(seed).is_empty():
+                raise LefError(f'{gds}: pin {name} has no li1 pin shape under its label')
+        shapes = net_ports(seeds, layers, 'li1')
+        nets += shapes
         direction = 'OUTPUT' if name in outputs else 'INPUT'
-        out += [f'  PIN {name}', f'    DIRECTION {direction} ;', '    USE SIGNAL ;',
-                '    PORT'] + port_layers(shapes) + ['    END', f'  END {name}']
+        out += pin(name, direction, 'SIGNAL', [port_layers(s) for s in shapes])
 
     out += ['  OBS']
     for layer_name, obstruction in obstructions(layers, nets).items():
