@@ -147,3 +147,119 @@ def test_shape_with_a_hole_is_written_in_pieces():
         x0, y0, x1, y1 = (round(float(value) * 1000) for value in line.split()[1:5])
         written.insert(db.Box(x0, y0, x1, y1))
     assert (written ^ ring).is_empty()
+
+
+# double height
+
+DOUBLE = 2 * t.ROW_HEIGHT
+
+
+def stitched(finished, path, keep_top_vgnd=True):
+    # the finished cell below and its mirror image above, sharing the VPWR rail at one row height
+    layout = db.Layout()
+    layout.read(str(finished))
+    half = layout.cell('tiny_cell')
+    cell = layout.create_cell('tiny_double')
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M0, 0, DOUBLE)))
+    cell.flatten(True)
+    if not keep_top_vgnd:
+        met1 = cell.shapes(layout.layer(*t.LAYERS['met1']))
+        kept = db.Region(met1) - db.Region(db.Box(0, DOUBLE - t.MET1_RAIL_HALF, 1380, DOUBLE + t.MET1_RAIL_HALF))
+        met1.clear()
+        met1.insert(kept)
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope='module')
+def double(finished, tmp_path_factory):
+    path = stitched(finished, tmp_path_factory.mktemp('double') / 'tiny_double.gds')
+    return cell_lef(path, 'tiny_double', PORTS, ['Y'])
+
+
+def mirrored(box):
+    return tuple(round(value, 3) for value in (box[0], DOUBLE / 1000 - box[3], box[2], DOUBLE / 1000 - box[1]))
+
+
+def ports(body):
+    return re.findall(r'^    PORT\n(.*?)^    END$', body, re.M | re.S)
+
+
+def test_double_height_site_and_size(double):
+    assert '  SIZE 1.380 BY 5.440 ;' in double
+    assert '  SITE ubslack_double ;' in double
+    assert '  SYMMETRY X Y ;' in double
+    assert 'SITE unithd' not in double
+
+
+def test_double_height_rails(double):
+    found = pins(double)
+    bottom, top = ports(found['VGND'])
+    assert rectangles(bottom, 'met1') == {(0.0, -0.24, 1.38, 0.24)}
+    assert rectangles(top, 'met1') == {(0.0, 5.2, 1.38, 5.68)}
+    assert rectangles(top, 'mcon') == {mirrored(via) for via in rectangles(bottom, 'mcon')}
+    middle, = ports(found['VPWR'])
+    assert rectangles(middle, 'met1') == {(0.0, 2.48, 1.38, 2.96)}
+    assert 'SHAPE ABUTMENT ;' in found['VGND'] and 'SHAPE ABUTMENT ;' in found['VPWR']
+
+
+def test_double_height_wells(double):
+    found = pins(double)
+    # the template's nwell band and its mirror image about the middle rail make one band
+    lower = t.NWELL[0] / 1000
+    upper = (DOUBLE - t.NWELL[0]) / 1000
+    overhang = t.NWELL_OVERHANG / 1000
+    assert (lower, upper) == (1.305, 4.135)
+    assert rectangles(found['VPB'], 'nwell') == {(-overhang, lower, round(1.38 + overhang, 3), upper)}
+    strip = t.LI1_RAIL_HALF / 1000
+    assert rectangles(found['VNB'], 'pwell') == {(0.0, -strip, 1.38, strip),
+                                                  (0.0, 5.44 - strip, 1.38, 5.44 + strip)}
+
+
+def test_double_height_obstructions_hold_no_rail(double):
+    blocked = obstruction(double)
+    assert 'LAYER met1' not in blocked
+    for y in (0.0, 2.72, 5.44):
+        assert not any(box[1] <= y - 0.085 and box[3] >= y + 0.085 for box in rectangles(blocked))
+    assert rectangles(blocked) == {(0.145, 1.42, 0.315, 1.75), mirrored((0.145, 1.42, 0.315, 1.75))}
+
+
+def test_double_height_keeps_both_labels(double):
+    found = pins(double)
+    lower, upper = sorted(ports(found['A']), key=lambda port: min(box[1] for box in rectangles(port)))
+    assert rectangles(lower) == {(0.605, 0.345, 0.775, 1.275)}
+    assert rectangles(upper) == {mirrored((0.605, 0.345, 0.775, 1.275))}
+    assert len(ports(found['Y'])) == 2
+
+
+def test_height_of_no_site(finished, tmp_path):
+    layout = db.Layout()
+    layout.read(str(finished))
+    cell = layout.cell('tiny_cell')
+    boundary = cell.shapes(layout.layer(*t.LAYERS['pr_boundary']))
+    boundary.clear()
+    boundary.insert(db.Box(0, 0, 1380, 4080))
+    path = tmp_path / 'tiny_cell.gds'
+    layout.write(str(path))
+    with pytest.raises(LefError, match=r'cell height 4.080 um is neither one hd row \(2.720 um\) nor two \(5.440 um\)'):
+        cell_lef(path, 'tiny_cell', PORTS, ['Y'])
+
+
+def test_double_height_without_top_rail(finished, tmp_path):
+    path = stitched(finished, tmp_path / 'tiny_double.gds', keep_top_vgnd=False)
+    with pytest.raises(LefError, match='no met1 rail for VGND at y = 5.440 um'):
+        cell_lef(path, 'tiny_double', PORTS, ['Y'])
+
+
+def test_double_height_rail_with_the_wrong_label(finished, tmp_path):
+    path = stitched(finished, tmp_path / 'tiny_double.gds')
+    layout = db.Layout()
+    layout.read(str(path))
+    texts = layout.cell('tiny_double').shapes(layout.layer(*t.LAYERS['met1_label']))
+    for shape in list(texts.each()):
+        if shape.text.string == 'VGND' and shape.text.y == DOUBLE:
+            shape.text = db.Text('VPWR', shape.text.trans)
+    layout.write(str(path))
+    with pytest.raises(LefError, match='met1 rail at y = 5.440 um is labelled VPWR, not VGND'):
+        cell_lef(path, 'tiny_double', PORTS, ['Y'])
