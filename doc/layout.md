@@ -123,6 +123,20 @@ The finisher adds what lclayout does not draw and never moves a device or a wire
 
 A step that cannot be done cleanly stops the build with the place that failed, and the layout is not written.
 
+## Double-height cells
+
+A double-height cell is two single-height halves, the upper one mirrored about y = 2.72 um so that both share the VPWR rail there. `ubslack.lef` reads the site from the cell's height. A height of 2.72 um gives unithd as before, 5.44 um gives ubslack_double (0.46 by 5.44 um, SYMMETRY X Y), and any other height stops the build. Each rail is the met1 across the cell on its row boundary, and the met1 label on it must name the expected net, so a missing or wrongly labelled rail also stops the build.
+
+| pin | LEF of a double-height cell |
+|---|---|
+| VGND | the met1 rails at y = 0 and 5.44 um, one PORT for each rail unless the cell joins them |
+| VPWR | the met1 rail at y = 2.72 um |
+| VPB | the nwell under the VPB label, one band from 1.305 to 4.135 um, as in the kit's double-height hd cells |
+| VNB | a pwell strip under each VGND rail, one in each half |
+| signal | the metal of every label of the pin, one PORT for each piece that the cell does not join |
+
+A router takes the PORTs of one pin as joined inside the cell. A signal labelled in both halves must therefore be joined in the cell's own metal, which LVS judges.
+
 ## Pin access
 
 A cell is of use only if the detailed router can land on each of its signal pins. An access point is a li1 track point (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j in the cell) where an mcon lies wholly inside the pin's li1, keeps ct.2 from every mcon that the cell draws or is one of them, and has at least one of its two met1 landings m1.2 from the met1 of every other net, rails included. The landings enclose the mcon by 0.03 um on one axis and 0.06 um on the other (m1.4 and m1.5), so they measure 0.23 by 0.29 um, long in x or long in y. Points are counted in R0 and in MX, the two orientations that a row gives a cell.
