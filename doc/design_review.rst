@@ -123,6 +123,36 @@ The second round of "Design review of the plan" raised R15 to R19, after pin acc
      - The layout of ub_tms_1 extends the patch to the layout source and rebuilds only ub_tms_1 in the fault's copy.
      - The layout of ub_tms_1, which extends ``tests/faults/keeper_inta.patch`` to the layout source. Until then the patch changes the schematic only and says so in its first lines.
 
+Third round
+-----------
+
+The third round of "Design review of the plan" raised R20 to R23 against the layout step. R22 concerns the benches on the extracted cell and comes with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - The LEF writer wrote SITE unithd and found rails at y = 0 and 2.72 um only, so a 5.44 um cell would get its top VGND rail as an obstruction, VPB on one nwell band and VNB on the bottom rail only.
+     - high
+     - ``ubslack/lef.py`` takes the site from the cell's height, puts both outer rails in VGND and the middle rail in VPWR, takes VPB from the nwell under its label, one band from 1.305 to 4.135 um in a double cell, and puts VNB under both VGND rails (doc/layout.md).
+     - The double-height tests of tests/test_lef.py on a 5.44 um cell stitched from a finished cell and its mirror image, with a height of neither row count, a missing top rail and a wrongly labelled rail that must fail. The block's routing of ub_tms_1 (not yet built).
+   * - R21
+     - A drawn 26-device flip-flop took 22 sites for 13 columns and 3 breaks, since li1 steps beside poly contacts are 0.34 um and not 0.23 um, so a count of one site a column misses about four sites.
+     - high
+     - The split of ub_tms_1 gives each half's columns, breaks and middle-rail crossings, and the sites both by columns and at the recorded flip-flop's rate of 0.34 um steps (doc/ub_tms_1.md). The halves are drawn by the drawer, detector half first, and the circuit is cut in the stated order if a half is wider than 29 sites.
+     - The split table in doc/ub_tms_1.md, and the drawn widths in tms_width (not yet built).
+   * - R23
+     - ub_tms_1 would first be placed only after its full characterisation, and ``signoff run --early`` runs only on a block configuration, which this library does not have.
+     - medium to high
+     - The block grows to ub_mulmon right after the layout, with a first Liberty of ub_tms_1 that carries its delay arcs, and the full characterisation follows.
+     - signoff's routed with ub_tms_1 placed between the kit's taps in ub_mulmon (not yet built).
+
 Fourth round
 ------------
 
