@@ -164,10 +164,10 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 | keepers of INTA and INTB | detector | 14 | 10 | 6 |
 | second stage | detector | 8 | 7 | 6 |
 
-| half | devices | sites at 1.18 devices a site | columns | diffusion breaks | sites by columns |
-|---|---|---|---|---|---|
-| flip-flop | 44 | 37.3 | 22 | 5 | 29 |
-| detector | 36 | 30.5 | 24 | 3 | 29 |
+| half | devices | sites at 1.18 devices a site | columns | diffusion breaks | middle-rail crossings | sites by columns |
+|---|---|---|---|---|---|---|
+| flip-flop | 44 | 37.3 | 22 | 5 | 5 | 29 |
+| detector | 36 | 30.5 | 24 | 3 | 5 | 29 |
 
 The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, and one site for the cell's edges, and rounds up. D0 adds one break to the flip-flop half, since its inverters pair up on shared supply diffusion as d1 with d2, d3 with the stack, and DN's inverter with ERR's driver. The mode inverter moved to the detector half, which alone uses M and mb.
 
