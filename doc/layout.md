@@ -137,6 +137,29 @@ A double-height cell is two single-height halves, the upper one mirrored about y
 
 A router takes the PORTs of one pin as joined inside the cell. A signal labelled in both halves must therefore be joined in the cell's own metal, which LVS judges.
 
+### Stitcher
+
+`ubslack.stitch` builds a double-height cell from its two halves, each drawn and finished as a single-height hd cell. The lower half stays where it is and the upper half is mirrored about y = 2.72 um, so that the VGND rails lie at y = 0 and 5.44 um and both halves share the VPWR rail at y = 2.72 um. The result is one flat GDS cell named as the whole cell, with its prBoundary and areaid.standardc over the double height, and `ubslack.lef` writes its LEF. A half whose prBoundary is not one row high, or lies off the site grid, stops the stitcher, and so does a half that cannot be read.
+
+Both halves take the width of the wider one. The narrower half is padded on its right with the finisher's template, which is the li1 and met1 rails with their mcons on the tracks, the nwell band with its overhang, and the nsdm, psdm and hvtp bands. The rail labels and pins, VPB on the nwell at the middle rail and VNB at each VGND rail are drawn again for the whole cell.
+
+A net that both halves use is joined by a crossing, a vertical li1 wire 0.17 um wide at a given x that runs from the net's li1 nearest the middle rail in one half to the same in the other. It passes through a cut in the middle li1 rail, under the met1 VPWR rail, and never on met2. The finisher ties that li1 rail to met1 once for a single-height cell, so the stitcher cuts the rail after finishing, drops the mcons in the cut and keeps the others.
+
+| rule | crossing |
+|---|---|
+| li.3 | the cut is 0.51 um wide, centred on the wire, so that each end of the rail keeps li.3 from the wire |
+| cell edge | the cut stops short of both side edges, so that the neighbour's rail keeps li.3 from the wire |
+| tie | every piece of the middle li1 rail holds a whole mcon to the met1 rail |
+| li.6 | every piece of the middle li1 rail keeps the least area |
+| li.1, li.3 | the wire keeps li.3 from every other net, and the net with its wire has no neck or notch below li.1 or li.3 |
+
+A crossing that breaks one of these stops the stitcher with the crossing's net and x and the rule, and so do two crossings whose cuts leave no rail between them. Crossings are given as a list of nets and x positions, or found from the labels. A found crossing takes, for each name labelled in both halves, the li1 track where the wire is shortest among those that meet the rules. A given crossing must name a net labelled in both halves, and each name labelled in both halves must have a crossing. When the whole cell's signal ports are given, the labels and pins of other nets are dropped, so that an internal net between the halves is no pin of the cell, and a name dropped in this way needs no crossing.
+
+    python -m ubslack.stitch ub_tms_1 --lower LOWER.gds:CELL --upper UPPER.gds:CELL --out build/gds/ub_tms_1.gds \
+        --cross NET@X --ports CK,D,RN,RN_ERR,M,Q,ERR
+
+Without `--cross` the crossings are found from the labels, and `--no-crossings` stitches the halves with none. X is in um.
+
 ## Pin access
 
 A cell is of use only if the detailed router can land on each of its signal pins. An access point is a li1 track point (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j in the cell) where an mcon lies wholly inside the pin's li1, keeps ct.2 from every mcon that the cell draws or is one of them, and has at least one of its two met1 landings m1.2 from the met1 of every other net, rails included. The landings enclose the mcon by 0.03 um on one axis and 0.06 um on the other (m1.4 and m1.5), so they measure 0.23 by 0.29 um, long in x or long in y. Points are counted in R0 and in MX, the two orientations that a row gives a cell.
