@@ -29,8 +29,6 @@ class StitchError(Exception):
 @dataclass
 class Half:
     where: str
-    gds: str
-    cell: str
     width: int
     shapes: dict
     texts: list
@@ -72,13 +70,13 @@ def read_half(where, gds, cell_name):
     # a region read from a layout reads it lazily, so every one is merged into a copy of
     # its own before the layout goes out of scope
     shapes = {name: region(cell, layout, name).merged() for name in DRAWN}
-    return Half(where, str(gds), cell_name, boundary.width(), shapes,
+    return Half(where, boundary.width(), shapes,
                 labels(cell, layout, 'li1_label'), region(cell, layout, 'li1_pin').merged())
 
 
 def pad(half, width):
     # the finisher's template, drawn again over the whole width, which adds only the padding
-    shapes = dict(half.shapes)
+    shapes = {name: half.shapes[name].dup() for name in DRAWN}
     for y in (0, ROW):
         shapes['li1'] += box_region(0, y - t.LI1_RAIL_HALF, width, y + t.LI1_RAIL_HALF)
         shapes['met1'] += box_region(0, y - t.MET1_RAIL_HALF, width, y + t.MET1_RAIL_HALF)
@@ -250,7 +248,7 @@ def join(crossings, halves, shapes, width, ports):
         reasons = []
         for crossing in candidates(net, lower, upper, width):
             try:
-                cut_li1, cut_mcon = cut_rail(shapes['li1'], shapes['mcon'], chosen + [crossing], width)
+                cut_li1, _ = cut_rail(shapes['li1'], shapes['mcon'], chosen + [crossing], width)
                 for done in chosen:
                     cut_li1 = (cut_li1 + crossing_wire(done, halves['lower'][done.net],
                                                        halves['upper'][done.net], cut_li1)).merged()
@@ -261,7 +259,7 @@ def join(crossings, halves, shapes, width, ports):
             chosen.append(crossing)
             break
         else:
-            detail = f', the nearest failing as {reasons[0]}' if reasons else ''
+            detail = f', the shortest failing with: {reasons[0]}' if reasons else ''
             raise StitchError(f'no crossing of {net} fits the rules on any li1 track{detail}')
     return join([(c.net, c.x) for c in chosen], halves, shapes, width, ports)
 
