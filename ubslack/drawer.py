@@ -132,7 +132,7 @@ class Drawer:
         items = self.source.get('columns')
         if not items:
             self.fail('no columns')
-        self.nodes, self.gates, self.breaks, self.sequence = [], [], set(), []
+        self.nodes, self.gates, self.sequence = [], [], []
         expect, broken = 'node', None
         for item in items:
             if 'break' in item:
@@ -148,56 +148,62 @@ class Drawer:
             if kind == 'node':
                 i = len(self.nodes)
                 where = f'node {i}'
+                rows = self.item_rows(item, where)
                 nets = pair(item['node'], where)
+                if rows != ROWS:
+                    if nets['n'] != nets['p']:
+                        self.fail(f'{where} lies in the {rows[0]} row only and takes one net')
+                    nets = {row: nets[row] if row in rows else None for row in ROWS}
                 for net in nets.values():
-                    self.known(net, where)
+                    if net is not None:
+                        self.known(net, where)
                 contact = item.get('contact', True)
                 if contact not in (True, False, *ROWS):
                     self.fail(f'{where}: contact is true, false, "n" or "p", not {contact!r}')
-                rows = ROWS if contact is True else () if contact is False else (contact,)
+                if contact in ROWS and contact not in rows:
+                    self.fail(f'{where} has no {contact} diffusion to contact')
+                contacts = rows if contact is True else () if contact is False else (contact,)
                 step = item.get('step')
+                cut = ()
                 if broken is not None:
-                    self.breaks.add(i)
+                    cut = self.item_rows(broken, f'the break before {where}')
                     step = broken.get('step')
                     broken = None
                 elif self.gates and self.gates[-1]['right'] is None:
                     self.gates[-1]['right'] = i
-                piece = len(self.breaks)
-                self.nodes.append({'nets': nets, 'contacts': rows, 'lane': item.get('lane', False),
-                                   'step': step, 'piece': piece})
+                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': item.get('lane', False),
+                                   'step': step, 'cut': cut})
                 self.sequence.append(('node', i))
                 expect = 'gate'
             else:
                 k = len(self.gates) + 1
                 where = f'gate {k}'
+                rows = self.item_rows(item, where)
                 nets = pair(item['gate'], where)
                 for net in nets.values():
                     self.known(net, where)
                 contact = item.get('contact')
                 contacts = item.get('contacts')
                 if nets['n'] != nets['p']:
+                    if rows != ROWS:
+                        self.fail(f'{where} holds one device and takes one net')
                     if contact is not None:
                         self.fail(f'{where} has split nets, whose contacts are given as contacts = {{n = ..., p = ...}}')
                 elif contacts is not None:
                     self.fail(f'{where} has one net and takes one contact')
                 if contacts is None:
                     contacts = {'both': contact} if contact else {}
-                self.gates.append({'nets': nets, 'contacts': contacts, 'step': item.get('step'),
+                for contact in contacts.values():
+                    if contact.get('shift') not in (None, 'left', 'right'):
+                        self.fail(f'{where}: shift is "left" or "right", not {contact["shift"]!r}')
+                self.gates.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'step': item.get('step'),
                                    'left': len(self.nodes) - 1, 'right': None})
                 self.sequence.append(('gate', k))
                 expect = 'node'
         if expect != 'gate' or broken is not None:
             self.fail('the columns must end with a node')
 
-        for i in range(len(self.nodes)):
-            if not any(i in (g['left'], g['right']) for g in self.gates):
-                self.fail(f'node {i} has no gate beside it')
-
-        # a break leaves the nodes either side of it as strip ends, which need their contacts
-        ends = {0, len(self.nodes) - 1} | self.breaks | {i - 1 for i in self.breaks}
-        for i in sorted(ends):
-            if set(self.nodes[i]['contacts']) != set(ROWS):
-                self.fail(f'node {i} ends a strip and needs its contacts')
+        self.link_rows()
 
         # a contact that joins the next gate makes one poly group of both
         self.group_of = {}
@@ -213,6 +219,61 @@ class Drawer:
                     self.fail(f'gate {k + 1} is joined to gate {k} and has no contact of its own')
                 self.group_of[k + 1] = self.group_of[k]
 
+    def item_rows(self, item, where):
+        row = item.get('row')
+        if row is None:
+            return ROWS
+        if row not in ROWS:
+            self.fail(f'{where}: row is "n" or "p", not {row!r}')
+        return (row,)
+
+    def link_rows(self):
+        # how each row passes from one node to the next, through a device ('gate'), as one
+        # diffusion under no gate ('run'), or not at all ('cut')
+        self.links = {row: [] for row in ROWS}
+        self.piece = {row: {} for row in ROWS}
+        between = {g['left']: (k, g) for k, g in enumerate(self.gates, 1) if g['right'] is not None}
+        for i in range(len(self.nodes) - 1):
+            left, right = self.nodes[i], self.nodes[i + 1]
+            k, gate = between.get(i, (None, None))
+            for row in ROWS:
+                present = left['nets'][row] is not None and right['nets'][row] is not None
+                if gate is not None and row in gate['rows']:
+                    if not present:
+                        self.fail(f'gate {k} has a device in the {row} row, where node {i if left["nets"][row] is None else i + 1} '
+                                  f'has no diffusion')
+                    link = 'gate'
+                elif row in right['cut'] or not present:
+                    link = 'cut'
+                elif left['nets'][row] == right['nets'][row]:
+                    link = 'run'
+                elif gate is None:
+                    self.fail(f'the break before node {i + 1} leaves the {row} row running on from '
+                              f'{left["nets"][row]} to {right["nets"][row]}')
+                else:
+                    link = 'cut'
+                self.links[row].append(link)
+
+        for row in ROWS:
+            piece = 0
+            for i, node in enumerate(self.nodes):
+                if i and self.links[row][i - 1] == 'cut':
+                    piece += 1
+                if node['nets'][row] is None:
+                    continue
+                self.piece[row][i] = piece
+                sides = [self.link(row, i, -1), self.link(row, i, 1)]
+                if not {'gate', 'run'} & set(sides):
+                    self.fail(f'node {i} has no device beside it in the {row} row')
+                # a strip end needs its contact
+                if ('cut' in sides or None in sides) and row not in node['contacts']:
+                    self.fail(f'node {i} ends a strip in the {row} row and needs its contact there')
+
+    def link(self, row, i, side):
+        # the link of node i to its left (-1) or right (+1) neighbour, None at the cell edge
+        j = i if side > 0 else i - 1
+        return self.links[row][j] if 0 <= j < len(self.links[row]) else None
+
     def match_devices(self):
         unused = list(self.devices)
         self.widths = {}
@@ -220,7 +281,7 @@ class Drawer:
         for k, gate in enumerate(self.gates, 1):
             left, right = self.nodes[gate['left']], self.nodes[gate['right']]
             lengths = set()
-            for row in ROWS:
+            for row in gate['rows']:
                 kind = 'nfet' if row == 'n' else 'pfet'
                 want = (gate['nets'][row], {left['nets'][row], right['nets'][row]})
                 found = next((d for d in unused if kind in d['model'] and d['gate'] == want[0]
@@ -242,8 +303,11 @@ class Drawer:
 
     def rows_and_levels(self):
         r = self.rules
-        wide_n = max(self.widths[(k, 'n')] for k in range(1, len(self.gates) + 1))
-        wide_p = max(self.widths[(k, 'p')] for k in range(1, len(self.gates) + 1))
+        widths = {row: [w for (k, side), w in self.widths.items() if side == row] for row in ROWS}
+        for row in ROWS:
+            if not widths[row]:
+                self.fail(f'the columns hold no device in the {row} row')
+        wide_n, wide_p = max(widths['n']), max(widths['p'])
         self.strip_y = {'n': (NDIFF_EDGE, NDIFF_EDGE + wide_n), 'p': (PDIFF_EDGE - wide_p, PDIFF_EDGE)}
         bottom = self.strip_y['n'][1] + r.ndiff_poly_contact
         top = self.strip_y['p'][0] - r.pdiff_poly_contact - r.licon
@@ -260,8 +324,7 @@ class Drawer:
             self.fail('the mcon rows come within m1.2 of the rails')
         n_contact = max(NDIFF_EDGE + r.diff_enclosure, self.mcon_y['n'] - r.li_end)
         p_contact = min(PDIFF_EDGE - r.diff_enclosure - r.licon, self.mcon_y['p'] + r.li_end)
-        narrow_n = min(self.widths[(k, 'n')] for k in range(1, len(self.gates) + 1))
-        narrow_p = min(self.widths[(k, 'p')] for k in range(1, len(self.gates) + 1))
+        narrow_n, narrow_p = min(widths['n']), min(widths['p'])
         if n_contact + r.licon + r.diff_enclosure > NDIFF_EDGE + narrow_n:
             self.fail(f'an nfet of {narrow_n} nm has no room for its contact over the mcon row')
         if p_contact - r.diff_enclosure < PDIFF_EDGE - narrow_p:
@@ -276,6 +339,11 @@ class Drawer:
         if name not in self.poly_rows:
             self.fail(f'{where} names row {name}; the rows are {", ".join(self.poly_rows)}')
         return self.poly_rows[name]
+
+    def contact_level(self, k, side):
+        gate = self.gates[k - 1]
+        default = 'bottom' if side == 'n' or gate['rows'] == ('n',) else 'top'
+        return self.contact_row(gate['contacts'][side].get('row', default), f'gate {k}')
 
     # slots
 
@@ -305,10 +373,16 @@ class Drawer:
                     self.lane_slot[index] = add('lane', index, slot, floating=True)
             else:
                 gate = self.gates[index - 1]
+                shifted = {side: contact['shift'] for side, contact in gate['contacts'].items()
+                           if contact.get('shift') and contact.get('join') != 'next'}
+                # a contact shifted left is placed ahead of its gate, from the node before it
+                for side, shift in shifted.items():
+                    if shift == 'left':
+                        self.contact_slot[(index, side)] = add('contact', index, previous, floating=True)
                 slot = add('gate', index, previous, gate['step'])
                 self.gate_slot[index] = slot
-                for side, contact in gate['contacts'].items():
-                    if contact.get('shift') == 'right' and contact.get('join') != 'next':
+                for side, shift in shifted.items():
+                    if shift == 'right':
                         self.contact_slot[(index, side)] = add('contact', index, slot, floating=True)
             previous = slot
 
@@ -362,8 +436,7 @@ class Drawer:
     def contact_shapes(self, k, side, contact, slot):
         r = self.rules
         net = self.gates[k - 1]['nets']['n' if side in ('both', 'n') else 'p']
-        where = f'gate {k}'
-        y = self.contact_row(contact.get('row', 'top'), where)
+        y = self.contact_level(k, side)
         group = ('gate', self.group_of[k], side)
         half = r.licon // 2
         shapes = [Shape('poly', net, -half - r.poly_side, y - r.poly_end, half + r.poly_side, y + r.licon + r.poly_end, group),
@@ -410,10 +483,10 @@ class Drawer:
                     low, high = (0, high) if row == 'n' else (low, t.ROW_HEIGHT)
                 shapes.append(Shape('li1', net, -half, low, half, high, group))
                 # a strip end at a break
-                if i in self.breaks or i + 1 in self.breaks:
+                if 'cut' in (self.link(row, i, -1), self.link(row, i, 1)):
                     reach = half + r.break_enclosure
                     y0, y1 = self.strip_y[row]
-                    shapes.append(Shape('diff', net, -reach, y0, reach, y1, ('strip', row, node['piece'])))
+                    shapes.append(Shape('diff', net, -reach, y0, reach, y1, ('strip', row, self.piece[row][i])))
             for k, gate in enumerate(self.gates, 1):
                 if gate['right'] == i and gate['contacts'].get('both', {}).get('join') == 'next':
                     shapes += self.contact_shapes(k, 'both', gate['contacts']['both'], slot)
@@ -422,14 +495,17 @@ class Drawer:
             gate = self.gates[k - 1]
             bottom = NDIFF_EDGE - r.gate_extension
             top = PDIFF_EDGE + r.gate_extension
-            if gate['nets']['n'] == gate['nets']['p']:
+            if gate['rows'] != ROWS:
+                bottom, top = self.gate_span(k)
+                shapes.append(Shape('poly', gate['nets']['n'], -gate_half, bottom, gate_half, top, ('gate', self.group_of[k], 'both')))
+            elif gate['nets']['n'] == gate['nets']['p']:
                 shapes.append(Shape('poly', gate['nets']['n'], -gate_half, bottom, gate_half, top, ('gate', self.group_of[k], 'both')))
             else:
                 cut = self.split_cut(k)
                 shapes.append(Shape('poly', gate['nets']['n'], -gate_half, bottom, gate_half, cut[0], ('gate', self.group_of[k], 'n')))
                 shapes.append(Shape('poly', gate['nets']['p'], -gate_half, cut[1], gate_half, top, ('gate', self.group_of[k], 'p')))
             for side, contact in gate['contacts'].items():
-                if contact.get('join') == 'next' or contact.get('shift') == 'right':
+                if contact.get('join') == 'next' or contact.get('shift'):
                     continue
                 shapes += self.contact_shapes(k, side, contact, slot)
         elif slot.kind == 'contact':
@@ -445,13 +521,26 @@ class Drawer:
             shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, self.pad_y['p'][1], ('node', i)))
         return shapes
 
+    def gate_span(self, k):
+        # the poly of a one-row gate ends poly.8 past its own strip, or at the far end of a
+        # contact pad that it reaches, and so never crosses the other row's diffusion
+        r = self.rules
+        row = self.gates[k - 1]['rows'][0]
+        levels = [self.contact_level(k, side) for side in self.gates[k - 1]['contacts']]
+        if k > 1 and self.gates[k - 2]['contacts'].get('both', {}).get('join') == 'next':
+            levels.append(self.contact_level(k - 1, 'both'))
+        if row == 'n':
+            return NDIFF_EDGE - r.gate_extension, max([self.strip_y['n'][1] + r.gate_extension]
+                                                       + [y + r.licon + r.poly_end for y in levels])
+        return min([self.strip_y['p'][0] - r.gate_extension] + [y - r.poly_end for y in levels]), PDIFF_EDGE + r.gate_extension
+
     def split_cut(self, k):
         # a split gate's poly stops at its n contact's pad and starts again at its p contact's pad
         contacts = self.gates[k - 1]['contacts']
         if set(contacts) != {'n', 'p'}:
             self.fail(f'gate {k} has split nets and needs an n and a p contact')
-        n_top = self.contact_row(contacts['n'].get('row', 'bottom'), f'gate {k}') + self.rules.licon + self.rules.poly_end
-        p_bottom = self.contact_row(contacts['p'].get('row', 'top'), f'gate {k}') - self.rules.poly_end
+        n_top = self.contact_level(k, 'n') + self.rules.licon + self.rules.poly_end
+        p_bottom = self.contact_level(k, 'p') - self.rules.poly_end
         if p_bottom - n_top < self.rules.poly_space:
             self.fail(f'gate {k}: its n and p contacts leave {p_bottom - n_top} nm of poly.2 between them')
         return n_top, p_bottom
@@ -495,6 +584,9 @@ class Drawer:
             floor = needed = 0 if slot.floor_from is None else slot.floor_from.x + slot.step
             reason = None
             candidates = [self.stacked_step(slot)]
+            if slot.kind == 'gate':
+                candidates += [(c.x, 'its contact shifted left') for (k, _), c in self.contact_slot.items()
+                               if k == slot.index and c.order < slot.order]
             candidates += [self.clearance(other, shape) for shape in shapes for other in placed]
             for candidate in candidates:
                 if candidate is not None and candidate[0] > needed:
@@ -523,27 +615,36 @@ class Drawer:
         x = {('node', i): s.x for i, s in self.node_slot.items()}
         x.update({('gate', k): s.x for k, s in self.gate_slot.items()})
 
-        # diffusion, a box under each gate and one over each node reaching its gates or its strip ends
+        # diffusion, a box under each device and one over each node reaching its gates, the
+        # next node where the row runs on, or its strip ends
         for row in ROWS:
             for k in range(1, len(self.gates) + 1):
+                if (k, row) not in self.widths:
+                    continue
                 y0, y1 = self.diffusion_y(row, self.widths[(k, row)])
                 self.box('diff', '', x[('gate', k)] - gate_half, y0, x[('gate', k)] + gate_half, y1)
-            for i in range(len(self.nodes)):
-                beside = [(k, g) for k, g in enumerate(self.gates, 1) if i in (g['left'], g['right'])]
-                y0, y1 = self.diffusion_y(row, max(self.widths[(k, row)] for k, _ in beside))
-                left = next((x[('gate', k)] + gate_half for k, g in beside if g['right'] == i), None)
-                right = next((x[('gate', k)] - gate_half for k, g in beside if g['left'] == i), None)
-                if left is None:
-                    left = x[('node', i)] - half - (r.break_enclosure if i in self.breaks else r.diff_enclosure)
-                if right is None:
-                    right = x[('node', i)] + half + (r.break_enclosure if i + 1 in self.breaks else r.diff_enclosure)
-                self.box('diff', '', left, y0, right, y1)
+            for i, node in enumerate(self.nodes):
+                if node['nets'][row] is None:
+                    continue
+                beside = [(k, g) for k, g in enumerate(self.gates, 1) if i in (g['left'], g['right']) and row in g['rows']]
+                y0, y1 = self.diffusion_y(row, self.node_width(i, row, beside))
+                ends = []
+                for side, facing, edge in ((-1, 'right', gate_half), (1, 'left', -gate_half)):
+                    link = self.link(row, i, side)
+                    if link == 'gate':
+                        ends.append(next(x[('gate', k)] + edge for k, g in beside if g[facing] == i))
+                    elif link == 'run':
+                        ends.append(x[('node', i + side)])
+                    else:
+                        enclosure = r.break_enclosure if link == 'cut' else r.diff_enclosure
+                        ends.append(x[('node', i)] + side * (half + enclosure))
+                self.box('diff', '', ends[0], y0, ends[1], y1)
 
         # poly from each shifted or joined contact to its gates
         for k, gate in enumerate(self.gates, 1):
             for side, contact in gate['contacts'].items():
                 slot = self.contact_position(k, side)
-                y = self.contact_row(contact.get('row', 'top'), f'gate {k}')
+                y = self.contact_level(k, side)
                 net = gate['nets']['n' if side in ('both', 'n') else 'p']
                 targets = [x[('gate', k)]]
                 if contact.get('join') == 'next':
@@ -566,6 +667,14 @@ class Drawer:
 
         self.draw_met1(x)
         self.place_in_cell()
+
+    def node_width(self, i, row, beside):
+        # a node under no device of its row takes the narrowest device of its strip
+        if beside:
+            return max(self.widths[(k, row)] for k, _ in beside)
+        piece = self.piece[row][i]
+        return min(self.widths[(k, row)] for k, g in enumerate(self.gates, 1)
+                   if row in g['rows'] and self.piece[row].get(g['left']) == piece)
 
     def end_x(self, end):
         kind, index, side = end
