@@ -5,11 +5,12 @@ import klayout.db as db
 import pytest
 
 from ubslack import template as t
-from ubslack.drawer import RULES, DrawError, draw
+from ubslack.drawer import NDIFF_EDGE, RULES, DrawError, draw, load
 
 CASES = Path(__file__).resolve().parent / 'cases'
 ROOT = CASES.parents[1]
 SCHEMATIC = CASES / 'drawer_cells.spice'
+STACK = CASES / 'drawer_stack.spice'
 
 CHAIN = {
     'step': 0.23,
@@ -35,6 +36,27 @@ PAIR = {
 }
 
 
+LONE = {
+    'columns': [
+        {'node': ['VGND', 'VPWR']},
+        {'gate': 'A', 'contact': {'row': 'top'}},
+        {'node': 'Y'},
+        {'gate': 'C', 'row': 'n', 'contact': {'row': 'bottom'}},
+        {'node': 'W'},
+        {'gate': 'B', 'contact': {'row': 'top'}},
+        {'node': ['VGND', 'VPWR']},
+    ],
+}
+
+
+def stack():
+    return draw('drawer_stack', CASES / 'drawer_stack.layout', STACK)
+
+
+def stack_source():
+    return load(CASES / 'drawer_stack.layout')
+
+
 def positions(drawing):
     return {slot.name: slot.x for slot in drawing.slots}
 
@@ -46,6 +68,18 @@ def diffusion(drawing, row):
         if shape.layer == 'diff' and shape.y0 <= y <= shape.y1:
             region.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
     return region.merged()
+
+
+def pieces(region):
+    return sorted((p.bbox() for p in region.each()), key=lambda b: b.left)
+
+
+def column_poly(drawing, x):
+    poly = db.Region()
+    for shape in drawing.shapes:
+        if shape.layer == 'poly' and shape.x0 <= x <= shape.x1:
+            poly.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+    return poly.merged()
 
 
 # breaks
@@ -181,3 +215,135 @@ def test_transmission_gate_has_two_poly_pieces():
     pieces = sorted((p.bbox() for p in poly.merged().each()), key=lambda b: b.bottom)
     assert len(pieces) == 2
     assert pieces[1].bottom - pieces[0].top >= RULES.poly_space
+
+
+# one-row columns
+
+def test_nfet_alone_keeps_its_poly_off_the_p_diffusion():
+    drawing = stack()
+    gate = drawing.gate_slot[3].x
+    poly = column_poly(drawing, gate)
+    assert poly.bbox().bottom == NDIFF_EDGE - RULES.gate_extension
+    assert poly.bbox().top == drawing.poly_rows['bottom'] + RULES.licon + RULES.poly_end
+    assert (poly & diffusion(drawing, 'p')).is_empty()
+
+
+def test_p_row_runs_on_under_an_nfet_alone():
+    drawing = stack()
+    gate = drawing.gate_slot[3].x
+    run = [b for b in pieces(diffusion(drawing, 'p')) if b.left < gate < b.right]
+    assert len(run) == 1
+    assert run[0].left < drawing.node_slot[3].x and run[0].right > drawing.node_slot[4].x
+
+
+def test_p_row_breaks_under_an_nfet_alone_at_difftap3():
+    drawing = draw('drawer_lone', LONE, SCHEMATIC)
+    x = positions(drawing)
+    assert x['node 2'] - x['node 1'] == 2 * (RULES.licon // 2 + RULES.break_enclosure) + RULES.diff_space == 520
+    assert x['gate 2'] - x['node 1'] == 215
+    p = pieces(diffusion(drawing, 'p'))
+    assert len(p) == 2 and p[1].left - p[0].right == t.KIT['difftap.3']
+    assert len(pieces(diffusion(drawing, 'n'))) == 1
+
+
+def test_p_row_break_under_an_nfet_alone_stated_at_the_rule():
+    source = copy.deepcopy(LONE)
+    source['columns'][4] = {'node': 'W', 'step': 0.305}
+    assert positions(draw('drawer_lone', source, SCHEMATIC))['node 2'] == 710 + 520
+
+
+def test_p_row_break_under_an_nfet_alone_under_the_rule_fails():
+    source = copy.deepcopy(LONE)
+    source['columns'][4] = {'node': 'W', 'step': 0.3}
+    with pytest.raises(DrawError, match=r'node 2 is stated 0\.300 um .* needs 0\.305 um for difftap\.3'):
+        draw('drawer_lone', source, SCHEMATIC)
+
+
+def test_device_in_a_row_without_diffusion_fails():
+    source = copy.deepcopy(LONE)
+    source['columns'][4] = {'node': 'W', 'row': 'n'}
+    with pytest.raises(DrawError, match='gate 3 has a device in the p row, where node 2 has no diffusion'):
+        draw('drawer_lone', source, SCHEMATIC)
+
+
+def test_one_row_gate_with_split_nets_fails():
+    source = copy.deepcopy(LONE)
+    source['columns'][3] = {'gate': ['C', 'B'], 'row': 'n'}
+    with pytest.raises(DrawError, match='gate 2 holds one device and takes one net'):
+        draw('drawer_lone', source, SCHEMATIC)
+
+
+# one-row breaks
+
+def test_one_row_break_at_difftap3():
+    drawing = stack()
+    x = positions(drawing)
+    assert x['node 2'] - x['node 1'] == 520
+    assert len(pieces(diffusion(drawing, 'n'))) == 1
+    p = pieces(diffusion(drawing, 'p'))
+    assert len(p) == 2 and p[1].left - p[0].right == t.KIT['difftap.3']
+
+
+def test_one_row_break_stated_at_the_rule():
+    source = stack_source()
+    source['columns'][3] = {'break': True, 'row': 'p', 'step': 0.52}
+    drawing = draw('drawer_stack', source, STACK)
+    assert positions(drawing) == positions(stack())
+
+
+def test_one_row_break_under_the_rule_fails():
+    source = stack_source()
+    source['columns'][3] = {'break': True, 'row': 'p', 'step': 0.515}
+    with pytest.raises(DrawError, match=r'0\.515 um .* needs 0\.520 um for difftap\.3'):
+        draw('drawer_stack', source, STACK)
+
+
+def test_one_row_break_where_the_other_row_changes_net_fails():
+    source = stack_source()
+    source['columns'][3] = {'break': True, 'row': 'n'}
+    with pytest.raises(DrawError, match='the break before node 2 leaves the p row running on from VPWR to Z'):
+        draw('drawer_stack', source, STACK)
+
+
+# contacts shifted left
+
+def test_contact_shifted_left_over_the_node_before():
+    x = positions(stack())
+    assert x['contact 2'] == x['node 2']
+    assert x['gate 3'] - x['contact 2'] >= 2 * (RULES.licon // 2 + RULES.poly_side) + RULES.poly_space
+
+
+def test_contact_shifted_left_keeps_poly2_from_the_gate_before():
+    source = copy.deepcopy(CHAIN)
+    del source['step']
+    source['columns'][0] = {'node': 'Y1'}
+    source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'bottom', 'shift': 'left'}}
+    x = positions(draw('drawer_chain', source, SCHEMATIC))
+    assert x['contact 2'] - x['gate 1'] == 150 // 2 + RULES.poly_space + RULES.licon // 2 + RULES.poly_side == 420
+    assert x['gate 2'] - x['node 1'] == 215
+
+
+def test_gate_stated_at_its_shifted_contact():
+    source = copy.deepcopy(CHAIN)
+    del source['step']
+    source['columns'][0] = {'node': 'Y1'}
+    source['columns'][3] = {'gate': 'Y1', 'step': 0.265, 'contact': {'row': 'top', 'shift': 'left'}}
+    x = positions(draw('drawer_chain', source, SCHEMATIC))
+    assert x['gate 2'] - x['node 1'] == 265
+    assert x['contact 2'] == x['gate 2']
+
+
+def test_gate_stated_left_of_its_shifted_contact_fails():
+    source = copy.deepcopy(CHAIN)
+    del source['step']
+    source['columns'][0] = {'node': 'Y1'}
+    source['columns'][3] = {'gate': 'Y1', 'step': 0.23, 'contact': {'row': 'top', 'shift': 'left'}}
+    with pytest.raises(DrawError, match=r'gate 2 is stated 0\.230 um from node 1, but needs 0\.265 um for its contact shifted left'):
+        draw('drawer_chain', source, SCHEMATIC)
+
+
+def test_unknown_shift_fails():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'top', 'shift': 'up'}}
+    with pytest.raises(DrawError, match='gate 2: shift is "left" or "right", not \'up\''):
+        draw('drawer_chain', source, SCHEMATIC)

@@ -20,7 +20,7 @@ A drawn cell is written at its final place, with its prBoundary on the site grid
 
 ### Design
 
-The drawer draws one single-height piece of the hd template, with one diffusion strip or more in each row and the gate columns across both rows. Its source names the nets and the order of the columns, and the drawer places them from left to right. Each column goes as far left as the kit's rules allow against everything already placed, which is a one-dimensional compaction. The devices, their widths and lengths come from the schematic `cells/CELL.spice`. The drawer checks its drawing for shorts and for the spacing rules of li1, poly, met1 and diffusion and for licon.11 before it writes the GDS, and the finisher and signoff then judge it in full.
+The drawer draws one single-height piece of the hd template, with one diffusion strip or more in each row and the gate columns across both rows or in one row only. Its source names the nets and the order of the columns, and the drawer places them from left to right. Each column goes as far left as the kit's rules allow against everything already placed, which is a one-dimensional compaction. The devices, their widths and lengths come from the schematic `cells/CELL.spice`. The drawer checks its drawing for shorts and for the spacing rules of li1, poly, met1 and diffusion and for licon.11 before it writes the GDS, and the finisher and signoff then judge it in full.
 
 ### Source
 
@@ -29,18 +29,28 @@ The source is a TOML file. Its `columns` list the strips from left to right as n
 | entry | states |
 |---|---|
 | `node` | the net of a source or drain node, or a pair of the n and the p net |
-| `node`, `contact` | `false` for a node between stacked gates, `"n"` or `"p"` for a contact in one row only, contacts in both rows otherwise |
+| `node`, `row` | `"n"` or `"p"` for a node with diffusion in that row only, which then takes one net |
+| `node`, `contact` | `false` for a node between stacked gates, `"n"` or `"p"` for a contact in one row only, contacts in each row of the node otherwise |
 | `node`, `lane` | a vertical li1 wire joining the node's contacts in both rows |
 | `gate` | the gate net, or a pair of the n and the p net for a transmission gate |
-| `gate`, `contact` | a poly contact on the row `bottom`, `middle` or `top`, moved sideways off its column where a neighbour needs it (`shift = "right"`), or centred over the next node and joined in poly to the next gate (`join = "next"`) |
+| `gate`, `row` | `"n"` or `"p"` for a column that holds an nfet or a pfet only |
+| `gate`, `contact` | a poly contact on the row `bottom`, `middle` or `top`, moved sideways off its column where a neighbour needs it (`shift = "left"` or `"right"`), or centred over the next node and joined in poly to the next gate (`join = "next"`) |
 | `gate`, `contacts` | the two contacts of a gate with split nets, as `n` and `p` |
-| `break` | a diffusion break between the two nodes either side of it |
+| `break` | a diffusion break between the two nodes either side of it, in both rows, or with `row = "n"` or `"p"` in that row only |
 | `step` | on a column or a break, its distance in um from the column before it, which fails if the rules need more; at the top of the source, the least step between neighbouring columns |
 | `sites` | the cell width in sites, which fails if the columns need more |
 | `[[wire]]` | an li1 wire of `net` on `track` 1 to 6, `between` two of `gate K`, `gate K n`, `gate K p` and `lane I` |
 | `[[met1]]` | a met1 row of `net` along the n or p mcon row over the listed `nodes`, or a met1 column over `node` joining its two rows |
 
-Each gate column asks for an nfet and a pfet with its gate nets between the nets of the nodes either side, and a break cuts both rows at once. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
+Each gate column asks for an nfet and a pfet, or the one device of its row, with its gate nets between the nets of the nodes either side. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
+
+### One-row columns and breaks
+
+A column that holds one device leaves the other row to the nodes either side of it. Where both nodes have the same net in that row, its diffusion runs on under no gate. Where their nets differ, the row breaks under the column, and where one of them has no diffusion in that row, the strip ends. A one-row break cuts its own row and lets the other run on, so the nodes either side of it must have one net in that row. A node that ends a strip in a row needs its contact there.
+
+The poly of an nfet alone runs from poly.8 below the n diffusion to poly.8 above the widest n device, or on to the far end of a contact pad that it reaches, and so never crosses the p diffusion. A pfet alone is drawn in the same way from the p side. The contact of an nfet alone sits on the row `bottom` unless the source names another, and that of a pfet alone on the row `top`.
+
+A contact shifted left is placed before its gate, as far left as the rules allow but no further than the node before it. The gate then stands at the contact or to the right of it.
 
 ### Rows and levels
 
@@ -65,7 +75,7 @@ A poly contact draws a 0.27 by 0.33 um poly pad (licon.8 at its sides, licon.8a 
 |---|---|---|
 | diffusion contact to gate | 0.215 um at L = 0.15 um | licon.11 |
 | gate to gate over a node without contacts | 0.40 um at L = 0.15 um | poly.7, 0.25 um of diffusion between them |
-| contact to contact across a break | 0.52 um | difftap.3, with licon.5a at the break side |
+| contact to contact across a break, in one row or both | 0.52 um | difftap.3, with licon.5a at the break side |
 | li1 wire or lane to a poly contact's li1 beside it | 0.34 um | li.1 and li.3 |
 | poly pad to any poly not joined to it | poly.2 between their edges | poly.2 |
 
