@@ -266,6 +266,16 @@ def test_device_in_a_row_without_diffusion_fails():
         draw('drawer_lone', source, SCHEMATIC)
 
 
+def test_diffusion_without_a_device_fails(tmp_path):
+    schematic = tmp_path / 'drawer_cells.spice'
+    schematic.write_text(SCHEMATIC.read_text().replace('XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\nXMN2 W', 'XMN2 W'))
+    source = copy.deepcopy(LONE)
+    source['columns'][1] = {'gate': 'A', 'row': 'n', 'contact': {'row': 'bottom'}}
+    source['columns'][2] = {'node': ['Y', 'VPWR']}
+    with pytest.raises(DrawError, match='node 0 lies on p diffusion that holds no device'):
+        draw('drawer_lone', source, schematic)
+
+
 def test_one_row_gate_with_split_nets_fails():
     source = copy.deepcopy(LONE)
     source['columns'][3] = {'gate': ['C', 'B'], 'row': 'n'}

@@ -673,8 +673,11 @@ class Drawer:
         if beside:
             return max(self.widths[(k, row)] for k, _ in beside)
         piece = self.piece[row][i]
-        return min(self.widths[(k, row)] for k, g in enumerate(self.gates, 1)
-                   if row in g['rows'] and self.piece[row].get(g['left']) == piece)
+        widths = [self.widths[(k, row)] for k, g in enumerate(self.gates, 1)
+                  if row in g['rows'] and self.piece[row].get(g['left']) == piece]
+        if not widths:
+            self.fail(f'node {i} lies on {row} diffusion that holds no device')
+        return min(widths)
 
     def end_x(self, end):
         kind, index, side = end
