@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from ubslack.drawer import DrawError
-from ubslack.layout import LayoutError, run_drawer, run_drawing
+from ubslack.layout import run_drawer
 
 CASES = Path(__file__).resolve().parent / 'cases'
 ROOT = CASES.parents[1]
@@ -21,13 +21,3 @@ def test_drawer_stops_on_a_bad_source(tmp_path):
     with pytest.raises(DrawError, match='net LOWER'):
         run_drawer('ub_dutytrim_1', source, tmp_path)
     assert not (tmp_path / 'ub_dutytrim_1.gds').exists()
-
-
-@pytest.mark.parametrize('script, message', [
-    ('drawing_fails.py', 'no room for the contact'),
-    ('drawing_writes_nothing.py', 'exit 0'),
-    ('absent_drawing.py', 'exit 2'),
-])
-def test_failed_drawing(tmp_path, script, message):
-    with pytest.raises(LayoutError, match=message):
-        run_drawing('ub_dutytrim_1', CASES / script, tmp_path)

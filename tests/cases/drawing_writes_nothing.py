@@ -1,3 +1,0 @@
-import sys
-
-print(f'would write {sys.argv[1]}')

@@ -21,7 +21,7 @@ The timing-monitoring sequential ub_tms_1 (inputs CK, D, RN, RN_ERR and M, outpu
 | ngspice | characterisation, and simulation of benches and models |
 | sky130A | the process kit, under `$PDK_ROOT` |
 | GNU make | the build |
-| Python 3.11 | layout generation with lclayout 0.0.18, drawing from a layout source with the KLayout module or from a gdstk script, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
+| Python 3.11 | layout generation with lclayout 0.0.18, drawing from a layout source with the KLayout module, Liberty written with liberty-parser, and the tests, with the packages pinned in `pyproject.toml` and `requirements.lock` |
 | OpenROAD-flow-scripts | synthesis, placement and routing of the block ub_mulmon, from `$FLOW_HOME` on platform sky130hd |
 | signoff | the project's sign-off command |
 

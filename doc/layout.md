@@ -2,7 +2,7 @@
 
 ## Flow
 
-A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads, or a gdstk script of its own, `cells/CELL.layout.py`. Either way the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated and ub_dutytrim_1 is drawn from its layout source. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer or the script takes their place in a drawn cell.
+A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads. Either way the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated and ub_dutytrim_1 is drawn from its layout source. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer takes their place in a drawn cell.
 
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
@@ -14,7 +14,7 @@ The same sources give the same layout on every run. lclayout orders its routing 
 
 ## Drawn cells
 
-A drawn cell is written at its final place, with its prBoundary on the site grid, its devices, poly, licons, li1, mcons and met1, and an li1 label for each signal port on that port's li1. The rails, wells, implants, npc, markers and pins are left to the finisher, which takes the drawing without shifting or widening it. A source that the drawer refuses, or a script that fails or writes no GDS, stops the build. The source is preferred, since it states only the topology, and a resized device or a moved column needs no new coordinates. A script works out its own coordinates from the kit's rules.
+A drawn cell is written at its final place, with its prBoundary on the site grid, its devices, poly, licons, li1, mcons and met1, and an li1 label for each signal port on that port's li1. The rails, wells, implants, npc, markers and pins are left to the finisher, which takes the drawing without shifting or widening it. A source that the drawer refuses stops the build. The source states only the topology, so a resized device or a moved column needs no new coordinates.
 
 ## Drawer
 
