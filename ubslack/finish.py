@@ -101,6 +101,32 @@ def npc_cover(poly_licon, diff_licon, width):
     return region.merged()
 
 
+def add_rails(li1, met1, mcon, width, height):
+    # li1 and met1 rails on both row edges, with an mcon on every track that the cell's own mcons leave free
+    li1 = li1 + box_region(0, -t.LI1_RAIL_HALF, width, t.LI1_RAIL_HALF)
+    li1 += box_region(0, height - t.LI1_RAIL_HALF, width, height + t.LI1_RAIL_HALF)
+    met1 = met1 + box_region(0, -t.MET1_RAIL_HALF, width, t.MET1_RAIL_HALF)
+    met1 += box_region(0, height - t.MET1_RAIL_HALF, width, height + t.MET1_RAIL_HALF)
+    mcon = mcon.dup()
+    half = t.MCON // 2
+    for y in (0, height):
+        row = mcon.interacting(box_region(0, y - half, width, y + half))
+        for x in range(t.TRACK_X0, width, t.SITE_WIDTH):
+            via = box_region(x - half, y - half, x + half, y + half)
+            if (row & via).is_empty() and row.separation_check(via, t.MCON_SPACE).is_empty():
+                mcon += via
+    return li1, met1, mcon
+
+
+def row_bands(width):
+    return {
+        'nwell': box_region(-t.NWELL_OVERHANG, t.NWELL[0], width + t.NWELL_OVERHANG, t.NWELL[1]),
+        'nsdm': box_region(0, t.NSDM[0], width, t.NSDM[1]),
+        'psdm': box_region(0, t.PSDM[0], width, t.PSDM[1]),
+        'hvtp': box_region(0, t.HVTP[0], width, t.HVTP[1]),
+    }
+
+
 def track_squares(width):
     half = t.MCON // 2
     for x in range(t.TRACK_X0, width, t.SITE_WIDTH):
@@ -191,17 +217,8 @@ def finish(source_gds, cell_name, signal_ports, out_gds, placed=False):
     nwell = take('nwell')
 
     # rails
-    li1 += box_region(0, -t.LI1_RAIL_HALF, width, t.LI1_RAIL_HALF)
-    li1 += box_region(0, height - t.LI1_RAIL_HALF, width, height + t.LI1_RAIL_HALF)
-    met1 += box_region(0, -t.MET1_RAIL_HALF, width, t.MET1_RAIL_HALF)
-    met1 += box_region(0, height - t.MET1_RAIL_HALF, width, height + t.MET1_RAIL_HALF)
+    li1, met1, mcon = add_rails(li1, met1, mcon, width, height)
     half = t.MCON // 2
-    for y in (0, height):
-        row = mcon.interacting(box_region(0, y - half, width, y + half))
-        for x in range(t.TRACK_X0, width, t.SITE_WIDTH):
-            via = box_region(x - half, y - half, x + half, y + half)
-            if (row & via).is_empty() and row.separation_check(via, t.MCON_SPACE).is_empty():
-                mcon += via
 
     # li.5 ends
     li1.merge()
@@ -212,10 +229,9 @@ def finish(source_gds, cell_name, signal_ports, out_gds, placed=False):
             li1.merge()
 
     # wells and implants
-    nwell += box_region(-t.NWELL_OVERHANG, t.NWELL[0], width + t.NWELL_OVERHANG, t.NWELL[1])
-    nsdm = box_region(0, t.NSDM[0], width, t.NSDM[1])
-    psdm = box_region(0, t.PSDM[0], width, t.PSDM[1])
-    hvtp = box_region(0, t.HVTP[0], width, t.HVTP[1])
+    bands = row_bands(width)
+    nwell += bands['nwell']
+    nsdm, psdm, hvtp = bands['nsdm'], bands['psdm'], bands['hvtp']
 
     npc = npc_cover(licon - licon.interacting(diff), licon.interacting(diff), width)
 

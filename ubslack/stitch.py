@@ -5,7 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import template as t
+from .finish import add_rails, box_region, row_bands
 from .gds import CellReadError, conductors, labels, net_metal, open_cell, region
+from .lef import um
 
 LI_SPACE = t.KIT['li.3']
 LI_WIDTH = t.KIT['li.1']
@@ -41,14 +43,6 @@ class Crossing:
     x: int
 
 
-def um(value):
-    return f'{value / 1000:.3f}'
-
-
-def box_region(x0, y0, x1, y1):
-    return db.Region(db.Box(x0, y0, x1, y1))
-
-
 def probe(x, y):
     return box_region(x - 1, y - 1, x + 1, y + 1)
 
@@ -77,20 +71,9 @@ def read_half(where, gds, cell_name):
 def pad(half, width):
     # the finisher's template, drawn again over the whole width, which adds only the padding
     shapes = {name: half.shapes[name].dup() for name in DRAWN}
-    for y in (0, ROW):
-        shapes['li1'] += box_region(0, y - t.LI1_RAIL_HALF, width, y + t.LI1_RAIL_HALF)
-        shapes['met1'] += box_region(0, y - t.MET1_RAIL_HALF, width, y + t.MET1_RAIL_HALF)
-    half_mcon = t.MCON // 2
-    for y in (0, ROW):
-        row = shapes['mcon'].interacting(box_region(0, y - half_mcon, width, y + half_mcon))
-        for x in tracks(width):
-            via = box_region(x - half_mcon, y - half_mcon, x + half_mcon, y + half_mcon)
-            if (row & via).is_empty() and row.separation_check(via, t.MCON_SPACE).is_empty():
-                shapes['mcon'] += via
-    shapes['nwell'] += box_region(-t.NWELL_OVERHANG, t.NWELL[0], width + t.NWELL_OVERHANG, t.NWELL[1])
-    shapes['nsdm'] += box_region(0, t.NSDM[0], width, t.NSDM[1])
-    shapes['psdm'] += box_region(0, t.PSDM[0], width, t.PSDM[1])
-    shapes['hvtp'] += box_region(0, t.HVTP[0], width, t.HVTP[1])
+    shapes['li1'], shapes['met1'], shapes['mcon'] = add_rails(shapes['li1'], shapes['met1'], shapes['mcon'], width, ROW)
+    for name, band in row_bands(width).items():
+        shapes[name] += band
     return {name: shapes[name].merged() for name in DRAWN}
 
 
