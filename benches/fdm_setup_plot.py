@@ -92,15 +92,10 @@ def main():
     parser.add_argument("-o", "--output", default="doc/fdm_setup.svg", type=Path)
     arguments = parser.parse_args()
 
-    series = {}
-    for corner in CORNERS:
-        log = benchlog.log_path(arguments.run, "fdm_setup", corner)
-        if not log.exists():
-            parser.error(f"{log} is missing; run signoff with the spec check first")
-        try:
-            series[corner] = boundaries(log)
-        except benchlog.BenchLogError as error:
-            parser.error(str(error))
+    try:
+        series = benchlog.corner_series(arguments.run, "fdm_setup", CORNERS, boundaries)
+    except benchlog.BenchLogError as error:
+        parser.error(str(error))
     arguments.output.write_text(plot(series))
 
 

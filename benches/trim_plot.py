@@ -72,15 +72,10 @@ def main():
     parser.add_argument("-o", "--output", default="doc/trim_phases.svg", type=Path)
     arguments = parser.parse_args()
 
-    series = {}
-    for corner in CORNERS:
-        log = benchlog.log_path(arguments.run, "trim", corner)
-        if not log.exists():
-            parser.error(f"{log} is missing; run signoff with the spec check first")
-        try:
-            series[corner] = phases(log)
-        except benchlog.BenchLogError as error:
-            parser.error(str(error))
+    try:
+        series = benchlog.corner_series(arguments.run, "trim", CORNERS, phases)
+    except benchlog.BenchLogError as error:
+        parser.error(str(error))
     arguments.output.write_text(plot(series))
 
 

@@ -44,3 +44,20 @@ def test_a_missing_or_empty_log_fails(tmp_path):
     (tmp_path / 'run.log').write_text('Note: Simulation executed from .control section\n')
     with pytest.raises(benchlog.BenchLogError, match='no figure'):
         benchlog.read(tmp_path / 'run.log')
+
+
+def test_corner_series_reads_each_corner(tmp_path):
+    for corner, value in (('tt', 1), ('ss', 2)):
+        log = benchlog.log_path(tmp_path, 'bench', corner)
+        log.parent.mkdir(parents=True)
+        log.write_text(f'figure = {value}\n')
+    series = benchlog.corner_series(tmp_path, 'bench', ['tt', 'ss'], lambda log: benchlog.read(log)['figure'])
+    assert series == {'tt': 1, 'ss': 2}
+
+
+def test_corner_series_with_a_corner_missing_fails(tmp_path):
+    log = benchlog.log_path(tmp_path, 'bench', 'tt')
+    log.parent.mkdir(parents=True)
+    log.write_text('figure = 1\n')
+    with pytest.raises(benchlog.BenchLogError, match='ss/run.log is missing'):
+        benchlog.corner_series(tmp_path, 'bench', ['tt', 'ss'], benchlog.read)

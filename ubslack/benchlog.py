@@ -45,3 +45,13 @@ def read(path, names=None):
 
 def log_path(run, bench, corner):
     return Path(run) / 'spec' / bench / corner / 'run.log'
+
+
+def corner_series(run, bench, corners, reader):
+    series = {}
+    for corner in corners:
+        log = log_path(run, bench, corner)
+        if not log.is_file():
+            raise BenchLogError(f'{log} is missing; run signoff with the spec check first')
+        series[corner] = reader(log)
+    return series
