@@ -140,8 +140,9 @@ def test_wider_pfet_moves_only_its_own_coordinates(tmp_path):
     before = draw('drawer_chain', CHAIN, SCHEMATIC)
     after = draw('drawer_chain', CHAIN, wider)
     assert positions(before) == positions(after)
-    assert after.poly_rows['top'] == before.poly_rows['top'] - 210
-    assert after.poly_rows['bottom'] == before.poly_rows['bottom']
+    for k in (1, 2):
+        assert after.poly_rows[k]['top'] == before.poly_rows[k]['top'] - 210
+        assert after.poly_rows[k]['bottom'] == before.poly_rows[k]['bottom']
     assert after.contact_y == before.contact_y
     assert (diffusion(before, 'n') ^ diffusion(after, 'n')).is_empty()
     changed = diffusion(before, 'p') ^ diffusion(after, 'p')
@@ -224,7 +225,7 @@ def test_nfet_alone_keeps_its_poly_off_the_p_diffusion():
     gate = drawing.gate_slot[3].x
     poly = column_poly(drawing, gate)
     assert poly.bbox().bottom == NDIFF_EDGE - RULES.gate_extension
-    assert poly.bbox().top == drawing.poly_rows['bottom'] + RULES.licon + RULES.poly_end
+    assert poly.bbox().top == drawing.poly_rows[3]['bottom'] + RULES.licon + RULES.poly_end
     assert (poly & diffusion(drawing, 'p')).is_empty()
 
 

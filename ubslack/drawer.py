@@ -14,12 +14,18 @@ from .netlist import NetlistError, read_subckt
 ROWS = ('n', 'p')
 RAILS = {'n': 'VGND', 'p': 'VPWR'}
 
-# outer diffusion edges of the hd row, which the devices grow from towards the channel
+# outer diffusion edges of the hd row, which the devices grow from towards the channel; the p edge
+# rises as far as the kit's cells draw it where a wide pfet needs diff/tap.8 inside the nwell
 NDIFF_EDGE = 235
 PDIFF_EDGE = 2460
+PDIFF_EDGE_HIGHEST = 2485
+NWELL_ENCLOSURE = t.KIT['difftap.8']
 
 # mcon rows on the first and last li1 track inside the row
 MCON_TRACK = {'n': 1, 'p': 6}
+
+# top of a crossing's li1, li.3 below the middle li1 rail, which the stitcher cuts for it
+CROSSING_TOP = t.ROW_HEIGHT - t.LI1_RAIL_HALF - t.KIT['li.3']
 
 
 class DrawError(Exception):
@@ -80,6 +86,8 @@ class Slot:
     stated: bool = False
     shapes: list = dataclasses.field(default_factory=list)
     x: int = None
+    reason: str = None
+    crossing: str = None
 
     @property
     def name(self):
@@ -104,7 +112,7 @@ def track_y(j):
 
 class Drawer:
 
-    def __init__(self, cell, source, schematic, rules=RULES, origin='source'):
+    def __init__(self, cell, source, schematic, rules=RULES, origin='source', devices=None, partial=False, align=None):
         self.cell = cell
         self.source = source
         self.rules = rules
@@ -116,6 +124,16 @@ class Drawer:
         self.nets = set(self.ports)
         for device in self.devices:
             self.nets.update((device['drain'], device['gate'], device['source']))
+
+        # a half of a double-height cell draws part of the schematic's devices
+        if devices is not None:
+            absent = sorted(set(devices) - {d['name'] for d in self.devices})
+            if absent:
+                raise DrawError(f'{origin}: the schematic of {cell} lacks {", ".join(absent)}')
+            self.devices = [d for d in self.devices if d['name'] in devices]
+        self.partial = partial
+        self.align = dict(align or {})
+        self.shift = 0
         self.shapes = []
 
     def fail(self, message):
@@ -296,8 +314,11 @@ class Drawer:
             if len(lengths) != 1:
                 self.fail(f'gate {k} joins devices of different lengths')
             self.length = self.length or lengths.pop()
-        if unused:
-            self.fail(f'the schematic\'s {", ".join(d["name"] for d in unused)} not drawn')
+        self.unused = [d['name'] for d in unused]
+        if unused and not self.partial:
+            self.fail(f'the schematic\'s {", ".join(self.unused)} not drawn')
+        self.used_nets = {net for d in self.devices if d['name'] not in self.unused
+                          for net in (d['drain'], d['gate'], d['source'])}
 
     # rows and levels
 
@@ -307,14 +328,13 @@ class Drawer:
         for row in ROWS:
             if not widths[row]:
                 self.fail(f'the columns hold no device in the {row} row')
+        self.row_widths = widths
         wide_n, wide_p = max(widths['n']), max(widths['p'])
-        self.strip_y = {'n': (NDIFF_EDGE, NDIFF_EDGE + wide_n), 'p': (PDIFF_EDGE - wide_p, PDIFF_EDGE)}
-        bottom = self.strip_y['n'][1] + r.ndiff_poly_contact
-        top = self.strip_y['p'][0] - r.pdiff_poly_contact - r.licon
-        if top < bottom:
-            self.fail(f'no room for a poly contact between the diffusions ({bottom} nm to {top} nm)')
-        middle = (bottom + top) // 10 * 5
-        self.poly_rows = {'bottom': bottom, 'middle': middle, 'top': top}
+        self.pdiff_edge = max(PDIFF_EDGE, t.NWELL[0] + NWELL_ENCLOSURE + wide_p)
+        if self.pdiff_edge > PDIFF_EDGE_HIGHEST:
+            self.fail(f'a pfet of {wide_p} nm does not fit the p row inside the nwell')
+        self.strip_y = {'n': (NDIFF_EDGE, NDIFF_EDGE + wide_n), 'p': (self.pdiff_edge - wide_p, self.pdiff_edge)}
+        self.poly_rows = {k: self.local_rows(k) for k, gate in enumerate(self.gates, 1) if gate['contacts']}
 
         # diffusion contacts as near their rail as licon.5c allows while their li1 still covers the mcon row
         half = r.mcon // 2
@@ -323,27 +343,51 @@ class Drawer:
         if self.mcon_y['n'] < rail_clear or self.mcon_y['p'] + r.mcon > t.ROW_HEIGHT - rail_clear:
             self.fail('the mcon rows come within m1.2 of the rails')
         n_contact = max(NDIFF_EDGE + r.diff_enclosure, self.mcon_y['n'] - r.li_end)
-        p_contact = min(PDIFF_EDGE - r.diff_enclosure - r.licon, self.mcon_y['p'] + r.li_end)
+        p_contact = min(self.pdiff_edge - r.diff_enclosure - r.licon, self.mcon_y['p'] + r.li_end)
         narrow_n, narrow_p = min(widths['n']), min(widths['p'])
         if n_contact + r.licon + r.diff_enclosure > NDIFF_EDGE + narrow_n:
             self.fail(f'an nfet of {narrow_n} nm has no room for its contact over the mcon row')
-        if p_contact - r.diff_enclosure < PDIFF_EDGE - narrow_p:
+        if p_contact - r.diff_enclosure < self.pdiff_edge - narrow_p:
             self.fail(f'a pfet of {narrow_p} nm has no room for its contact over the mcon row')
         self.contact_y = {'n': n_contact, 'p': p_contact}
         self.pad_y = {row: (y - r.li_end, y + r.licon + r.li_end) for row, y in self.contact_y.items()}
 
     def diffusion_y(self, row, width):
-        return (NDIFF_EDGE, NDIFF_EDGE + width) if row == 'n' else (PDIFF_EDGE - width, PDIFF_EDGE)
+        return (NDIFF_EDGE, NDIFF_EDGE + width) if row == 'n' else (self.pdiff_edge - width, self.pdiff_edge)
 
-    def contact_row(self, name, where):
-        if name not in self.poly_rows:
-            self.fail(f'{where} names row {name}; the rows are {", ".join(self.poly_rows)}')
-        return self.poly_rows[name]
+    def local_rows(self, k):
+        # the contact rows of a gate keep their spacing from the diffusion of the nodes beside it
+        # and beside its neighbours, so that a column of narrow devices can take a split gate
+        r = self.rules
+        span = [k - 1, k, k + 1]
+        if self.gates[k - 1]['contacts'].get('both', {}).get('join') == 'next':
+            span.append(k + 2)
+        wide = {}
+        for row in ROWS:
+            found = []
+            for j in span:
+                if not 1 <= j <= len(self.gates):
+                    continue
+                for i in (self.gates[j - 1]['left'], self.gates[j - 1]['right']):
+                    if i is not None and self.nodes[i]['nets'][row] is not None:
+                        beside = [(g, gate) for g, gate in enumerate(self.gates, 1)
+                                  if i in (gate['left'], gate['right']) and row in gate['rows']]
+                        found.append(self.node_width(i, row, beside))
+            wide[row] = max(found, default=min(self.row_widths[row]))
+        bottom = NDIFF_EDGE + wide['n'] + r.ndiff_poly_contact
+        top = self.pdiff_edge - wide['p'] - r.pdiff_poly_contact - r.licon
+        if top < bottom:
+            self.fail(f'gate {k} has no room for a poly contact between the diffusions ({bottom} nm to {top} nm)')
+        return {'bottom': bottom, 'middle': (bottom + top) // 10 * 5, 'top': top}
 
     def contact_level(self, k, side):
         gate = self.gates[k - 1]
         default = 'bottom' if side == 'n' or gate['rows'] == ('n',) else 'top'
-        return self.contact_row(gate['contacts'][side].get('row', default), f'gate {k}')
+        name = gate['contacts'][side].get('row', default)
+        rows = self.poly_rows[k]
+        if name not in rows:
+            self.fail(f'gate {k} names row {name}; the rows are {", ".join(rows)}')
+        return rows[name]
 
     # slots
 
@@ -387,36 +431,76 @@ class Drawer:
             previous = slot
 
     def endpoint(self, text, where):
-        words = text.split()
-        if len(words) not in (2, 3) or words[0] not in ('gate', 'lane') or not words[1].isdigit():
-            self.fail(f'{where}: endpoint {text!r} is not "gate K", "gate K n", "gate K p" or "lane I"')
+        words = text.split() if isinstance(text, str) else []
+        if len(words) not in (2, 3) or words[0] not in ('gate', 'lane', 'node') or not words[1].isdigit():
+            self.fail(f'{where}: endpoint {text!r} is not "gate K", "gate K n", "gate K p", "node I n", '
+                      f'"node I p" or "lane I"')
         index = int(words[1])
         if words[0] == 'gate':
             side = words[2] if len(words) == 3 else 'both'
             if index not in self.gate_slot or side not in self.gates[index - 1]['contacts']:
                 self.fail(f'{where}: gate {index} has no {"" if side == "both" else side + " "}contact')
             return ('gate', index, side)
+        if words[0] == 'node':
+            row = words[2] if len(words) == 3 else None
+            if index not in self.node_slot or row not in self.nodes[index]['contacts']:
+                self.fail(f'{where}: node {index} has no {row or ""} contact'.replace('  ', ' '))
+            return ('node', index, row)
         if len(words) == 3 or index not in self.lane_slot:
             self.fail(f'{where}: node {index} has no lane')
         return ('lane', index, None)
 
+    def end_net(self, end):
+        kind, index, side = end
+        if kind == 'gate':
+            return self.gates[index - 1]['nets'][side if side in ROWS else 'n']
+        return self.nodes[index]['nets'][side if kind == 'node' else 'n']
+
+    def read_track_wire(self, wire, where, least):
+        net = self.known(wire.get('net', ''), where)
+        track = wire.get('track')
+        if not isinstance(track, int) or not 1 <= track <= 6:
+            self.fail(f'{where} needs a track from 1 to 6')
+        ends = [self.endpoint(e, where) for e in wire.get('between', [])]
+        if len(ends) < least:
+            self.fail(f'{where} needs {"two" if least == 2 else least} endpoints or more in between')
+        for end in ends:
+            if self.end_net(end) != net:
+                self.fail(f'{where} carries {net} but its end {end[0]} {end[1]} is {self.end_net(end)}')
+        return {'net': net, 'track': track, 'ends': ends}
+
     def read_wires(self):
-        self.wires = []
-        for n, wire in enumerate(self.source.get('wire', []), 1):
-            where = f'wire {n}'
-            net = self.known(wire.get('net', ''), where)
-            track = wire.get('track')
-            if not isinstance(track, int) or not 1 <= track <= 6:
-                self.fail(f'{where} needs a track from 1 to 6')
-            ends = [self.endpoint(e, where) for e in wire.get('between', [])]
-            if len(ends) != 2:
-                self.fail(f'{where} needs two endpoints in between')
-            for kind, index, side in ends:
-                owner = self.gates[index - 1]['nets'][side if side in ROWS else 'n'] if kind == 'gate' \
-                    else self.nodes[index]['nets']['n']
-                if owner != net:
-                    self.fail(f'{where} carries {net} but its end {kind} {index} is {owner}')
-            self.wires.append({'net': net, 'track': track, 'ends': ends})
+        self.wires = [self.read_track_wire(wire, f'wire {n}', 2) for n, wire in enumerate(self.source.get('wire', []), 1)]
+        self.met1_wires = [self.read_track_wire(row, f'met1 {n}', 2)
+                           for n, row in enumerate(self.source.get('met1', []), 1) if 'track' in row]
+
+        # a net that the other half uses rises to the top of the row on a track column
+        self.crossing_ends = {}
+        for n, crossing in enumerate(self.source.get('crossing', []), 1):
+            where = f'crossing {n}'
+            net = self.known(crossing.get('net', ''), where)
+            end = self.endpoint(crossing.get('at', ''), where)
+            if self.end_net(end) != net:
+                self.fail(f'{where} carries {net} but its end {end[0]} {end[1]} is {self.end_net(end)}')
+            if net in self.crossing_ends:
+                self.fail(f'{where}: {net} crosses twice')
+            self.crossing_ends[net] = end
+            self.end_slot(end).crossing = net
+
+    def end_slot(self, end):
+        kind, index, side = end
+        if kind == 'gate':
+            return self.contact_position(index, side)
+        return self.node_slot[index] if kind == 'node' else self.lane_slot[index]
+
+    def reaches(self, end):
+        # the y spans that an end's li1 must cover, for its tracks and its crossing
+        half = self.rules.mcon // 2
+        spans = [(track_y(w['track']) - half, track_y(w['track']) + half)
+                 for w in self.wires + self.met1_wires if end in w['ends']]
+        if end in self.crossing_ends.values():
+            spans.append((CROSSING_TOP - self.rules.licon, CROSSING_TOP))
+        return spans
 
     def contact_position(self, k, side):
         # the slot that a gate's contact sits on, and its order along the row
@@ -445,11 +529,10 @@ class Drawer:
         # li1 rises to each track that a wire of this contact runs on, else it runs along the
         # column unless another net's wire passes within li.3 above or below
         low, high = y - r.li_end, y + r.licon + r.li_end
-        tracks = [w['track'] for w in self.wires if ('gate', k, side) in w['ends']]
-        for track in tracks:
-            low = min(low, track_y(track) - half)
-            high = max(high, track_y(track) + half)
-        if tracks:
+        spans = self.reaches(('gate', k, side))
+        for bottom, top in spans:
+            low, high = min(low, bottom), max(high, top)
+        if spans:
             shapes.append(Shape('li1', net, -half, low, half, high, group))
         else:
             order = slot.order
@@ -481,6 +564,8 @@ class Drawer:
                     self.fail(f'node {i} puts {net} in the {row} row, which has no {net} rail')
                 if net == RAILS[row]:
                     low, high = (0, high) if row == 'n' else (low, t.ROW_HEIGHT)
+                for bottom, top in self.reaches(('node', i, row)):
+                    low, high = min(low, bottom), max(high, top)
                 shapes.append(Shape('li1', net, -half, low, half, high, group))
                 # a strip end at a break
                 if 'cut' in (self.link(row, i, -1), self.link(row, i, 1)):
@@ -494,7 +579,7 @@ class Drawer:
             k = slot.index
             gate = self.gates[k - 1]
             bottom = NDIFF_EDGE - r.gate_extension
-            top = PDIFF_EDGE + r.gate_extension
+            top = self.pdiff_edge + r.gate_extension
             if gate['rows'] != ROWS:
                 bottom, top = self.gate_span(k)
                 shapes.append(Shape('poly', gate['nets']['n'], -gate_half, bottom, gate_half, top, ('gate', self.group_of[k], 'both')))
@@ -518,7 +603,8 @@ class Drawer:
             net = self.nodes[i]['nets']['n']
             if self.nodes[i]['nets']['p'] != net or set(self.nodes[i]['contacts']) != set(ROWS):
                 self.fail(f'node {i} has a lane but not one net contacted in both rows')
-            shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, self.pad_y['p'][1], ('node', i)))
+            high = max([self.pad_y['p'][1]] + [top for _, top in self.reaches(('lane', i, None))])
+            shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, high, ('node', i)))
         return shapes
 
     def gate_span(self, k):
@@ -532,7 +618,7 @@ class Drawer:
         if row == 'n':
             return NDIFF_EDGE - r.gate_extension, max([self.strip_y['n'][1] + r.gate_extension]
                                                        + [y + r.licon + r.poly_end for y in levels])
-        return min([self.strip_y['p'][0] - r.gate_extension] + [y - r.poly_end for y in levels]), PDIFF_EDGE + r.gate_extension
+        return min([self.strip_y['p'][0] - r.gate_extension] + [y - r.poly_end for y in levels]), self.pdiff_edge + r.gate_extension
 
     def split_cut(self, k):
         # a split gate's poly stops at its n contact's pad and starts again at its p contact's pad
@@ -591,12 +677,49 @@ class Drawer:
             for candidate in candidates:
                 if candidate is not None and candidate[0] > needed:
                     needed, reason = candidate
+            if slot.crossing is not None:
+                needed, reason = self.on_track(slot, needed, reason)
             if slot.stated and needed > floor:
                 self.fail(f'{slot.name} is stated {slot.step / 1000:.3f} um from {slot.floor_from.name}, '
                           f'but needs {(needed - slot.floor_from.x) / 1000:.3f} um for {reason}')
             slot.x = needed
+            slot.reason = reason
             slot.shapes = [s.moved(needed) for s in shapes]
             placed += slot.shapes
+
+    def on_track(self, slot, needed, reason):
+        # a crossing stands on an li1 track of the finished cell, and no further left than the
+        # other half's crossing of the same net
+        least = self.align.get(slot.crossing)
+        if least is not None and least - self.shift > needed:
+            needed, reason = least - self.shift, f'the other half\'s crossing of {slot.crossing}'
+        final = needed + self.shift
+        track = t.TRACK_X0 + math.ceil((final - t.TRACK_X0) / t.SITE_WIDTH) * t.SITE_WIDTH
+        if track != final:
+            reason = f'the li1 track of its crossing of {slot.crossing}'
+        return track - self.shift, reason
+
+    def margins(self):
+        r = self.rules
+        return {'diff': r.diff_space // 2, 'poly': r.poly_space // 2, 'li1': r.li_space // 2, 'met1': r.met1_space // 2}
+
+    def left_shift(self, shapes):
+        margins = self.margins()
+        return max(margins.get(s.layer, 0) - s.x0 for s in shapes)
+
+    def place_all(self):
+        # crossings are placed on tracks of the finished cell, so the shift that sets the cell's
+        # left edge is found first and the columns are placed again with it
+        self.place()
+        if not self.crossing_ends:
+            return
+        for _ in range(3):
+            shift = self.left_shift([shape for slot in self.slots for shape in slot.shapes])
+            if shift == self.shift:
+                return
+            self.shift = shift
+            self.place()
+        self.fail('the cell\'s left edge does not settle with its crossings on tracks')
 
     # drawing
 
@@ -666,7 +789,9 @@ class Drawer:
             self.box('li1', wire['net'], min(ends) - half, y - half, max(ends) + half, y + half)
 
         self.draw_met1(x)
+        self.draw_met1_wires()
         self.place_in_cell()
+        self.crossings = {net: self.end_slot(end).x for net, end in self.crossing_ends.items()}
 
     def node_width(self, i, row, beside):
         # a node under no device of its row takes the narrowest device of its strip
@@ -692,6 +817,8 @@ class Drawer:
         for n, row in enumerate(self.source.get('met1', []), 1):
             where = f'met1 {n}'
             net = self.known(row.get('net', ''), where)
+            if 'track' in row:
+                continue
             if 'node' in row:
                 i = row['node']
                 node = self.nodes[i] if isinstance(i, int) and 0 <= i < len(self.nodes) else None
@@ -717,12 +844,28 @@ class Drawer:
             self.box('met1', net, min(xs) - half - r.met1_end, y - r.met1_side, max(xs) + half + r.met1_end,
                      y + r.mcon + r.met1_side)
 
+    def draw_met1_wires(self):
+        # a met1 wire along a track, with an mcon on the li1 of each end; its body is m1.1 wide
+        # and only the landings are as tall as the mcon's enclosure
+        r = self.rules
+        half = r.mcon // 2
+        body = t.KIT['m1.1'] // 2
+        for wire in self.met1_wires:
+            y = track_y(wire['track'])
+            xs = [self.end_x(end) for end in wire['ends']]
+            for x in xs:
+                self.box('mcon', wire['net'], x - half, y - half, x + half, y + half)
+                self.box('met1', wire['net'], x - half - r.met1_end, y - half - r.met1_side,
+                         x + half + r.met1_end, y + half + r.met1_side)
+            self.box('met1', wire['net'], min(xs) - half - r.met1_end, y - body, max(xs) + half + r.met1_end, y + body)
+
     def place_in_cell(self):
         r = self.rules
         half = r.mcon // 2
-        margins = {'diff': r.diff_space // 2, 'poly': r.poly_space // 2, 'li1': r.li_space // 2,
-                   'met1': r.met1_space // 2}
-        shift = max(margins.get(s.layer, 0) - s.x0 for s in self.shapes)
+        margins = self.margins()
+        shift = self.left_shift(self.shapes)
+        if self.crossing_ends and shift != self.shift:
+            self.fail('a shape drawn after placement moves the cell\'s left edge off its crossings\' tracks')
         self.shapes = [s.moved(shift) for s in self.shapes]
         for slot in self.slots:
             slot.x += shift
@@ -780,6 +923,14 @@ class Drawer:
             if not gaps.is_empty():
                 edge = next(iter(gaps.each())).first
                 self.fail(f'{layer} breaks {rule} near ({edge.p1.x}, {edge.p1.y})')
+        mcons = db.Region()
+        for s in self.shapes:
+            if s.layer == 'mcon':
+                mcons.insert(db.Box(s.x0, s.y0, s.x1, s.y1))
+        gaps = mcons.merged().space_check(t.MCON_SPACE)
+        if not gaps.is_empty():
+            edge = next(iter(gaps.each())).first
+            self.fail(f'mcons break ct.2 near ({edge.p1.x}, {edge.p1.y})')
         diff = db.Region()
         for s in self.shapes:
             if s.layer == 'diff':
@@ -802,10 +953,15 @@ class Drawer:
             self.fail('the drawing overruns the cell box')
 
     def labels(self):
-        # each signal port is labelled on the first li1 of its net
-        signals = [p for p in self.ports if p not in SUPPLIES]
+        # each signal port is labelled on the first li1 of its net, and a crossing's net on the
+        # top of its crossing, where the stitcher joins it
+        signals = [p for p in self.ports if p not in SUPPLIES and (not self.partial or p in self.used_nets)]
         placed = []
+        for net, x in self.crossings.items():
+            placed.append((net, x, CROSSING_TOP - self.rules.licon // 2))
         for port in signals:
+            if port in self.crossings:
+                continue
             shape = next((s for s in self.shapes if s.layer == 'li1' and s.net == port), None)
             if shape is None:
                 self.fail(f'port {port} has no li1')
@@ -818,7 +974,7 @@ class Drawer:
         self.rows_and_levels()
         self.build_slots()
         self.read_wires()
-        self.place()
+        self.place_all()
         self.draw()
         self.check()
         self.label_points = self.labels()
