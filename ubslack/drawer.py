@@ -710,15 +710,16 @@ class Drawer:
     def place_all(self):
         # crossings are placed on tracks of the finished cell, so the shift that sets the cell's
         # left edge is found first and the columns are placed again with it
-        self.place()
-        if not self.crossing_ends:
-            return
-        for _ in range(3):
-            shift = self.left_shift([shape for slot in self.slots for shape in slot.shapes])
-            if shift == self.shift:
+        for _ in range(4):
+            self.place()
+            self.shapes = []
+            self.draw()
+            shift = self.left_shift(self.shapes)
+            if not self.crossing_ends or shift == self.shift:
+                self.place_in_cell()
+                self.crossings = {net: self.end_slot(end).x for net, end in self.crossing_ends.items()}
                 return
             self.shift = shift
-            self.place()
         self.fail('the cell\'s left edge does not settle with its crossings on tracks')
 
     # drawing
@@ -790,8 +791,6 @@ class Drawer:
 
         self.draw_met1(x)
         self.draw_met1_wires()
-        self.place_in_cell()
-        self.crossings = {net: self.end_slot(end).x for net, end in self.crossing_ends.items()}
 
     def node_width(self, i, row, beside):
         # a node under no device of its row takes the narrowest device of its strip
@@ -975,7 +974,6 @@ class Drawer:
         self.build_slots()
         self.read_wires()
         self.place_all()
-        self.draw()
         self.check()
         self.label_points = self.labels()
         return self
