@@ -5,11 +5,12 @@ import klayout.db as db
 import pytest
 
 from ubslack import template as t
-from ubslack.drawer import NDIFF_EDGE, RULES, DrawError, draw, load
+from ubslack.drawer import NDIFF_EDGE, RULES, DrawError, Drawer, draw, load, track_y
 
 CASES = Path(__file__).resolve().parent / 'cases'
 ROOT = CASES.parents[1]
 SCHEMATIC = CASES / 'drawer_cells.spice'
+TMS = ROOT / 'cells' / 'ub_tms_1.spice'
 STACK = CASES / 'drawer_stack.spice'
 
 CHAIN = {
@@ -358,3 +359,100 @@ def test_unknown_shift_fails():
     source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'top', 'shift': 'up'}}
     with pytest.raises(DrawError, match='gate 2: shift is "left" or "right", not \'up\''):
         draw('drawer_chain', source, SCHEMATIC)
+
+
+# wires, lanes, met1 and crossings
+
+def chain_joined_by_a_wire():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['wire'] = [{'net': 'Y1', 'track': 2, 'between': ['node 0 n', 'node 0 p', 'gate 2']}]
+    return source
+
+
+def net_region(drawing, layer, net):
+    region = db.Region()
+    for shape in drawing.shapes:
+        if shape.layer == layer and shape.net == net:
+            region.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+    return region.merged()
+
+
+def half(source):
+    return Drawer('ub_tms_1', source, TMS, partial=True).run()
+
+
+def test_wire_from_a_node_joins_its_rows_past_a_contact():
+    drawing = draw('drawer_chain', chain_joined_by_a_wire(), SCHEMATIC)
+    li1 = net_region(drawing, 'li1', 'Y1')
+    assert li1.count() == 1
+    assert li1.bbox().bottom == drawing.pad_y['n'][0] and li1.bbox().top == drawing.pad_y['p'][1]
+
+
+def test_crossing_on_the_first_column_stands_on_a_track():
+    source = chain_joined_by_a_wire()
+    source['crossing'] = [{'net': 'Y1', 'at': 'node 0 p'}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    assert drawing.crossings['Y1'] == drawing.node_slot[0].x
+    assert (drawing.crossings['Y1'] - t.TRACK_X0) % t.SITE_WIDTH == 0
+    assert drawing.left_shift(drawing.shapes) <= 0
+
+
+def test_met1_on_the_mcon_row_lands_beside_it_at_a_gate():
+    source = copy.deepcopy(CHAIN)
+    source['met1'] = [{'net': 'Y1', 'track': 1, 'between': ['node 0 n', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    x = drawing.gate_slot[2].x
+    mcons = [s for s in drawing.shapes if s.layer == 'mcon' and s.x0 < x < s.x1]
+    assert [(s.y0 + s.y1) // 2 for s in mcons] == [track_y(2)]
+    riser = net_region(drawing, 'met1', 'Y1') & db.Region(db.Box(x - 1, 0, x + 1, t.ROW_HEIGHT))
+    assert riser.bbox().bottom < track_y(1) and riser.bbox().top > track_y(2)
+
+
+def test_lane_of_another_net_is_a_jog_beside_its_node():
+    source = copy.deepcopy(PAIR)
+    source['columns'][0] = {'node': ['VGND', 'VPWR'], 'lane': 'A'}
+    source['wire'] = [{'net': 'A', 'track': 3, 'between': ['lane 0', 'gate 1']}]
+    source['wire'].append({'net': 'A', 'track': 5, 'between': ['lane 0', 'gate 1']})
+    drawing = draw('drawer_pair', source, SCHEMATIC)
+    lane = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'A' and s.x0 <= drawing.lane_slot[0].x <= s.x1
+            and s.y1 - s.y0 > RULES.licon]
+    assert lane and min(s.y0 for s in lane) == track_y(3) - RULES.mcon // 2
+    assert max(s.y1 for s in lane) == track_y(5) + RULES.mcon // 2
+
+
+def test_contact_rows_ignore_a_neighbour_across_a_break():
+    source = {'columns': [
+        {'node': 'dn'},
+        {'gate': 'd4', 'contact': {'row': 'top'}},
+        {'node': ['VGND', 'VPWR']},
+        {'break': True},
+        {'node': 'd1'},
+        {'gate': 'D', 'contact': {'row': 'top'}},
+        {'node': ['VGND', 'VPWR']},
+    ]}
+    drawing = half(source)
+    narrow = drawing.pdiff_edge - 420 - RULES.pdiff_poly_contact - RULES.licon
+    assert drawing.poly_rows[1]['top'] == narrow
+    assert drawing.poly_rows[2]['top'] < narrow
+
+
+def test_met1_landings_of_two_nets_keep_m12():
+    source = {
+        'columns': [
+            {'node': 'errn'},
+            {'gate': 'ERR', 'contact': {'row': 'top'}},
+            {'node': ['foot', 'VPWR'], 'contact': 'n'},
+            {'break': True, 'row': 'n'},
+            {'node': ['VGND', 'VPWR']},
+            {'gate': 'errn', 'contact': {'row': 'top'}},
+            {'node': 'ERR'},
+        ],
+        'wire': [{'net': 'errn', 'track': 3, 'between': ['node 0 n', 'node 0 p']},
+                 {'net': 'ERR', 'track': 3, 'between': ['node 3 n', 'node 3 p']}],
+        'met1': [{'net': 'errn', 'track': 3, 'between': ['node 0 p', 'gate 2']},
+                 {'net': 'ERR', 'track': 4, 'between': ['node 3 p', 'gate 1']}],
+    }
+    drawing = half(source)
+    assert drawing.gate_slot[1].x - drawing.node_slot[0].x == 2 * (RULES.mcon // 2 + RULES.met1_end) + RULES.met1_space
+    assert drawing.gate_slot[1].reason == 'm1.2'

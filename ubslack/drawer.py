@@ -189,7 +189,12 @@ class Drawer:
                     broken = None
                 elif self.gates and self.gates[-1]['right'] is None:
                     self.gates[-1]['right'] = i
-                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': item.get('lane', False),
+                lane = item.get('lane', False)
+                if isinstance(lane, str):
+                    self.known(lane, where)
+                elif lane not in (True, False):
+                    self.fail(f'{where}: lane is true, false or a net, not {lane!r}')
+                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': lane,
                                    'step': step, 'cut': cut})
                 self.sequence.append(('node', i))
                 expect = 'gate'
@@ -357,11 +362,15 @@ class Drawer:
 
     def local_rows(self, k):
         # the contact rows of a gate keep their spacing from the diffusion of the nodes beside it
-        # and beside its neighbours, so that a column of narrow devices can take a split gate
+        # and beside its neighbours on the same strip, so that a column of narrow devices can take
+        # a split gate; a neighbour across a diffusion break is too far away to matter
         r = self.rules
         span = [k - 1, k, k + 1]
         if self.gates[k - 1]['contacts'].get('both', {}).get('join') == 'next':
             span.append(k + 2)
+        own = {self.gates[j - 1][side] for j in span[1:-1] for side in ('left', 'right')}
+        span = [j for j in span if 1 <= j <= len(self.gates)
+                and own & {self.gates[j - 1]['left'], self.gates[j - 1]['right']}]
         wide = {}
         for row in ROWS:
             found = []
@@ -450,10 +459,15 @@ class Drawer:
             self.fail(f'{where}: node {index} has no lane')
         return ('lane', index, None)
 
+    def foreign_lane(self, i):
+        return isinstance(self.nodes[i]['lane'], str)
+
     def end_net(self, end):
         kind, index, side = end
         if kind == 'gate':
             return self.gates[index - 1]['nets'][side if side in ROWS else 'n']
+        if kind == 'lane' and self.foreign_lane(index):
+            return self.nodes[index]['lane']
         return self.nodes[index]['nets'][side if kind == 'node' else 'n']
 
     def read_track_wire(self, wire, where, least):
@@ -493,11 +507,19 @@ class Drawer:
             return self.contact_position(index, side)
         return self.node_slot[index] if kind == 'node' else self.lane_slot[index]
 
+    def landing_track(self, wire, end):
+        # a gate's contact reaches the channel tracks only, so a met1 wire on the first or last
+        # track lands on the channel track beside it and runs to the wire in met1
+        if end[0] == 'gate' and wire['track'] in MCON_TRACK.values():
+            return 2 if wire['track'] == MCON_TRACK['n'] else 5
+        return wire['track']
+
     def reaches(self, end):
         # the y spans that an end's li1 must cover, for its tracks and its crossing
         half = self.rules.mcon // 2
-        spans = [(track_y(w['track']) - half, track_y(w['track']) + half)
-                 for w in self.wires + self.met1_wires if end in w['ends']]
+        spans = [(track_y(w['track']) - half, track_y(w['track']) + half) for w in self.wires if end in w['ends']]
+        spans += [(track_y(self.landing_track(w, end)) - half, track_y(self.landing_track(w, end)) + half)
+                  for w in self.met1_wires if end in w['ends']]
         if end in self.crossing_ends.values():
             spans.append((CROSSING_TOP - self.rules.licon, CROSSING_TOP))
         return spans
@@ -510,10 +532,7 @@ class Drawer:
         return self.contact_slot.get((k, side), self.gate_slot[k])
 
     def end_order(self, end):
-        kind, index, side = end
-        if kind == 'gate':
-            return self.contact_position(index, side).order
-        return self.lane_slot[index].order
+        return self.end_slot(end).order
 
     # shapes of each slot, relative to its x
 
@@ -598,6 +617,14 @@ class Drawer:
             for side, contact in self.gates[k - 1]['contacts'].items():
                 if self.contact_slot.get((k, side)) is slot:
                     shapes += self.contact_shapes(k, side, contact, slot)
+        elif slot.kind == 'lane' and self.foreign_lane(slot.index):
+            # a lane of another net is a vertical li1 jog between the tracks of its wires
+            i = slot.index
+            spans = self.reaches(('lane', i, None))
+            if not spans:
+                self.fail(f'the lane of {self.nodes[i]["lane"]} beside node {i} has no wires')
+            shapes.append(Shape('li1', self.nodes[i]['lane'], -half, min(low for low, _ in spans), half,
+                                max(high for _, high in spans), ('lane', i)))
         elif slot.kind == 'lane':
             i = slot.index
             net = self.nodes[i]['nets']['n']
@@ -605,6 +632,28 @@ class Drawer:
                 self.fail(f'node {i} has a lane but not one net contacted in both rows')
             high = max([self.pad_y['p'][1]] + [top for _, top in self.reaches(('lane', i, None))])
             shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, high, ('node', i)))
+        return shapes + self.landings(slot)
+
+    def landings(self, slot):
+        # the mcons and met1 landings of the wires that end on this slot take part in the
+        # placement, so that mcons keep ct.2 and landings of different nets keep m1.2
+        r = self.rules
+        half = r.mcon // 2
+        body = t.KIT['m1.1'] // 2
+        shapes = []
+        for n, wire in enumerate(self.met1_wires):
+            y = track_y(wire['track'])
+            for end in wire['ends']:
+                if self.end_slot(end) is not slot:
+                    continue
+                group = ('met1', wire['net'])
+                landing = track_y(self.landing_track(wire, end))
+                shapes.append(Shape('mcon', wire['net'], -half, landing - half, half, landing + half, ('mcon', n, end)))
+                shapes.append(Shape('met1', wire['net'], -half - r.met1_end, landing - half - r.met1_side,
+                                    half + r.met1_end, landing + half + r.met1_side, group))
+                if landing != y:
+                    shapes.append(Shape('met1', wire['net'], -half - r.met1_side, min(y, landing) - body,
+                                        half + r.met1_side, max(y, landing) + body, group))
         return shapes
 
     def gate_span(self, k):
@@ -647,6 +696,10 @@ class Drawer:
             space, rule = r.diff_space, 'difftap.3 with licon.5a'
         elif layers == {'dlicon', 'poly'}:
             space, rule = r.licon_gate, 'licon.11'
+        elif layers == {'met1'}:
+            space, rule = r.met1_space, 'm1.2'
+        elif layers == {'mcon'}:
+            space, rule = t.MCON_SPACE, 'ct.2'
         else:
             return None
         if new.y0 - placed.y1 >= space or placed.y0 - new.y1 >= space:
@@ -690,6 +743,8 @@ class Drawer:
     def on_track(self, slot, needed, reason):
         # a crossing stands on an li1 track of the finished cell, and no further left than the
         # other half's crossing of the same net
+        if self.shift is None:
+            return needed, reason
         least = self.align.get(slot.crossing)
         if least is not None and least - self.shift > needed:
             needed, reason = least - self.shift, f'the other half\'s crossing of {slot.crossing}'
@@ -708,19 +763,20 @@ class Drawer:
         return max(margins.get(s.layer, 0) - s.x0 for s in shapes)
 
     def place_all(self):
-        # crossings are placed on tracks of the finished cell, so the shift that sets the cell's
-        # left edge is found first and the columns are placed again with it
-        for _ in range(4):
+        # the cell's left edge is found from the drawing without its crossings, and the columns
+        # are placed again with the crossings on tracks of the finished cell; a crossing on the
+        # first column then leaves room at the edge rather than moving the edge with it
+        self.shift = None
+        self.place()
+        self.shapes = []
+        self.draw()
+        self.shift = self.left_shift(self.shapes)
+        if self.crossing_ends:
             self.place()
             self.shapes = []
             self.draw()
-            shift = self.left_shift(self.shapes)
-            if not self.crossing_ends or shift == self.shift:
-                self.place_in_cell()
-                self.crossings = {net: self.end_slot(end).x for net, end in self.crossing_ends.items()}
-                return
-            self.shift = shift
-        self.fail('the cell\'s left edge does not settle with its crossings on tracks')
+        self.place_in_cell()
+        self.crossings = {net: self.end_slot(end).x for net, end in self.crossing_ends.items()}
 
     # drawing
 
@@ -779,6 +835,8 @@ class Drawer:
 
         # lanes joined to their node's contacts
         for i, slot in self.lane_slot.items():
+            if self.foreign_lane(i):
+                continue
             net = self.nodes[i]['nets']['n']
             for row in ROWS:
                 self.box('li1', net, x[('node', i)] - half, self.pad_y[row][0], slot.x + half, self.pad_y[row][1])
@@ -804,10 +862,7 @@ class Drawer:
         return min(widths)
 
     def end_x(self, end):
-        kind, index, side = end
-        if kind == 'gate':
-            return self.contact_position(index, side).x
-        return self.lane_slot[index].x
+        return self.end_slot(end).x
 
     def draw_met1(self, x):
         r = self.rules
@@ -844,18 +899,14 @@ class Drawer:
                      y + r.mcon + r.met1_side)
 
     def draw_met1_wires(self):
-        # a met1 wire along a track, with an mcon on the li1 of each end; its body is m1.1 wide
-        # and only the landings are as tall as the mcon's enclosure
+        # a met1 wire along a track, m1.1 wide; its mcons, landings and risers are drawn with the
+        # slots that they end on
         r = self.rules
         half = r.mcon // 2
         body = t.KIT['m1.1'] // 2
         for wire in self.met1_wires:
             y = track_y(wire['track'])
             xs = [self.end_x(end) for end in wire['ends']]
-            for x in xs:
-                self.box('mcon', wire['net'], x - half, y - half, x + half, y + half)
-                self.box('met1', wire['net'], x - half - r.met1_end, y - half - r.met1_side,
-                         x + half + r.met1_end, y + half + r.met1_side)
             self.box('met1', wire['net'], min(xs) - half - r.met1_end, y - body, max(xs) + half + r.met1_end, y + body)
 
     def place_in_cell(self):
@@ -863,8 +914,10 @@ class Drawer:
         half = r.mcon // 2
         margins = self.margins()
         shift = self.left_shift(self.shapes)
-        if self.crossing_ends and shift != self.shift:
-            self.fail('a shape drawn after placement moves the cell\'s left edge off its crossings\' tracks')
+        if self.crossing_ends:
+            if shift > self.shift:
+                self.fail('a shape drawn after placement moves the cell\'s left edge off its crossings\' tracks')
+            shift = self.shift
         self.shapes = [s.moved(shift) for s in self.shapes]
         for slot in self.slots:
             slot.x += shift
