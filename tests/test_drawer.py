@@ -456,3 +456,11 @@ def test_met1_landings_of_two_nets_keep_m12():
     drawing = half(source)
     assert drawing.gate_slot[1].x - drawing.node_slot[0].x == 2 * (RULES.mcon // 2 + RULES.met1_end) + RULES.met1_space
     assert drawing.gate_slot[1].reason == 'm1.2'
+
+
+def test_gate_that_asks_for_a_track_stands_on_one():
+    source = copy.deepcopy(PAIR)
+    source['columns'][5] = {'gate': 'B', 'contact': {'row': 'top'}, 'track': True}
+    drawing = draw('drawer_pair', source, SCHEMATIC)
+    assert (drawing.gate_slot[2].x - t.TRACK_X0) % t.SITE_WIDTH == 0
+    assert drawing.gate_slot[2].reason == 'its li1 track'

@@ -88,6 +88,7 @@ class Slot:
     x: int = None
     reason: str = None
     crossing: str = None
+    on_track: bool = False
 
     @property
     def name(self):
@@ -194,7 +195,10 @@ class Drawer:
                     self.known(lane, where)
                 elif lane not in (True, False):
                     self.fail(f'{where}: lane is true, false or a net, not {lane!r}')
+                if item.get('track', False) not in (True, False, 'lane'):
+                    self.fail(f'{where}: track is true, false or "lane", not {item["track"]!r}')
                 self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': lane,
+                                   'track': item.get('track', False),
                                    'step': step, 'cut': cut})
                 self.sequence.append(('node', i))
                 expect = 'gate'
@@ -219,7 +223,10 @@ class Drawer:
                 for contact in contacts.values():
                     if contact.get('shift') not in (None, 'left', 'right'):
                         self.fail(f'{where}: shift is "left" or "right", not {contact["shift"]!r}')
+                if item.get('track', False) not in (True, False):
+                    self.fail(f'{where}: track is true or false, not {item["track"]!r}')
                 self.gates.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'step': item.get('step'),
+                                   'track': item.get('track', False),
                                    'left': len(self.nodes) - 1, 'right': None})
                 self.sequence.append(('gate', k))
                 expect = 'node'
@@ -421,9 +428,11 @@ class Drawer:
             if kind == 'node':
                 node = self.nodes[index]
                 slot = add('node', index, previous, node['step'])
+                slot.on_track = node['track'] is True
                 self.node_slot[index] = slot
                 if node['lane']:
                     self.lane_slot[index] = add('lane', index, slot, floating=True)
+                    self.lane_slot[index].on_track = node['track'] == 'lane'
             else:
                 gate = self.gates[index - 1]
                 shifted = {side: contact['shift'] for side, contact in gate['contacts'].items()
@@ -433,6 +442,7 @@ class Drawer:
                     if shift == 'left':
                         self.contact_slot[(index, side)] = add('contact', index, previous, floating=True)
                 slot = add('gate', index, previous, gate['step'])
+                slot.on_track = gate['track']
                 self.gate_slot[index] = slot
                 for side, shift in shifted.items():
                     if shift == 'right':
@@ -730,7 +740,7 @@ class Drawer:
             for candidate in candidates:
                 if candidate is not None and candidate[0] > needed:
                     needed, reason = candidate
-            if slot.crossing is not None:
+            if slot.crossing is not None or slot.on_track:
                 needed, reason = self.on_track(slot, needed, reason)
             if slot.stated and needed > floor:
                 self.fail(f'{slot.name} is stated {slot.step / 1000:.3f} um from {slot.floor_from.name}, '
@@ -741,8 +751,8 @@ class Drawer:
             placed += slot.shapes
 
     def on_track(self, slot, needed, reason):
-        # a crossing stands on an li1 track of the finished cell, and no further left than the
-        # other half's crossing of the same net
+        # a crossing, or a column that asks for it, stands on an li1 track of the finished cell;
+        # a crossing stands no further left than the other half's crossing of the same net
         if self.shift is None:
             return needed, reason
         least = self.align.get(slot.crossing)
@@ -751,7 +761,7 @@ class Drawer:
         final = needed + self.shift
         track = t.TRACK_X0 + math.ceil((final - t.TRACK_X0) / t.SITE_WIDTH) * t.SITE_WIDTH
         if track != final:
-            reason = f'the li1 track of its crossing of {slot.crossing}'
+            reason = f'the li1 track of its crossing of {slot.crossing}' if slot.crossing else 'its li1 track'
         return track - self.shift, reason
 
     def margins(self):
@@ -771,7 +781,7 @@ class Drawer:
         self.shapes = []
         self.draw()
         self.shift = self.left_shift(self.shapes)
-        if self.crossing_ends:
+        if self.crossing_ends or any(slot.on_track for slot in self.slots):
             self.place()
             self.shapes = []
             self.draw()
@@ -914,7 +924,7 @@ class Drawer:
         half = r.mcon // 2
         margins = self.margins()
         shift = self.left_shift(self.shapes)
-        if self.crossing_ends:
+        if self.crossing_ends or any(slot.on_track for slot in self.slots):
             if shift > self.shift:
                 self.fail('a shape drawn after placement moves the cell\'s left edge off its crossings\' tracks')
             shift = self.shift
