@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from ubslack import template as t
-from ubslack.drawer import NDIFF_EDGE, RULES, DrawError, draw, load
+from ubslack.drawer import CROSSING_TOP, NDIFF_EDGE, RULES, Drawer, DrawError, draw, load
 
 CASES = Path(__file__).resolve().parent / 'cases'
 ROOT = CASES.parents[1]
@@ -357,4 +357,104 @@ def test_unknown_shift_fails():
     source = copy.deepcopy(CHAIN)
     source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'top', 'shift': 'up'}}
     with pytest.raises(DrawError, match='gate 2: shift is "left" or "right", not \'up\''):
+        draw('drawer_chain', source, SCHEMATIC)
+
+
+# halves of a double-height cell
+
+FIRST_INVERTER = {
+    'columns': [
+        {'node': 'Y1', 'lane': True},
+        {'gate': 'A', 'contact': {'row': 'top'}},
+        {'node': ['VGND', 'VPWR']},
+    ],
+    'crossing': [{'net': 'Y1', 'at': 'lane 0'}],
+}
+
+
+def half(source, **options):
+    return Drawer('drawer_chain', source, SCHEMATIC, **options).run()
+
+
+def test_half_leaves_the_other_devices_unused():
+    drawing = half(FIRST_INVERTER, partial=True)
+    assert sorted(drawing.unused) == ['MN2', 'MP2']
+
+
+def test_half_restricted_to_named_devices_fails_on_another():
+    with pytest.raises(DrawError, match='gate 1 asks for an nfet with gate A'):
+        half(FIRST_INVERTER, devices=['MN2', 'MP2'])
+
+
+def test_half_naming_a_device_the_schematic_lacks_fails():
+    with pytest.raises(DrawError, match='the schematic of drawer_chain lacks MNONE'):
+        half(FIRST_INVERTER, devices=['MN1', 'MP1', 'MNONE'])
+
+
+def test_crossing_stands_on_a_track_and_rises_to_the_top():
+    drawing = half(FIRST_INVERTER, partial=True)
+    x = drawing.crossings['Y1']
+    assert (x - 230) % 460 == 0
+    rise = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.x0 <= x <= s.x1]
+    assert max(s.y1 for s in rise) == CROSSING_TOP == 2720 - 85 - 170
+    assert ('Y1', x, CROSSING_TOP - RULES.licon // 2) in drawing.label_points
+
+
+@pytest.mark.parametrize('least', [1150, 1151])
+def test_crossing_aligned_to_the_other_half(least):
+    drawing = half(FIRST_INVERTER, partial=True, align={'Y1': least})
+    x = drawing.crossings['Y1']
+    assert x >= least and x - least < 460 and (x - 230) % 460 == 0
+
+
+def test_crossing_of_a_net_the_end_does_not_carry_fails():
+    source = copy.deepcopy(FIRST_INVERTER)
+    source['crossing'] = [{'net': 'A', 'at': 'lane 0'}]
+    with pytest.raises(DrawError, match='crossing 1 carries A but its end lane 0 is Y1'):
+        half(source, partial=True)
+
+
+def test_crossing_of_one_net_twice_fails():
+    source = copy.deepcopy(FIRST_INVERTER)
+    source['crossing'] = [{'net': 'Y1', 'at': 'lane 0'}, {'net': 'Y1', 'at': 'node 0 p'}]
+    with pytest.raises(DrawError, match='crossing 2: Y1 crosses twice'):
+        half(source, partial=True)
+
+
+# wire ends on diffusion contacts and met1 wires
+
+def test_wire_from_a_diffusion_contact_rises_to_its_track():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['wire'] = [{'net': 'Y1', 'track': 3, 'between': ['node 0 n', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    x = drawing.node_slot[0].x
+    riser = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.x0 < x < s.x1 and s.y0 < 400]
+    assert max(s.y1 for s in riser) >= 170 + 3 * 340 + 85
+
+
+def test_met1_wire_lands_an_mcon_on_each_end():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['met1'] = [{'net': 'Y1', 'track': 4, 'between': ['node 0 n', 'node 0 p', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    mcons = [s for s in drawing.shapes if s.layer == 'mcon' and s.net == 'Y1']
+    assert sorted((s.y0 + s.y1) // 2 for s in mcons) == [170 + 4 * 340] * 3
+    body = [s for s in drawing.shapes if s.layer == 'met1' and s.net == 'Y1' and s.y1 - s.y0 == 140]
+    assert len(body) == 1
+
+
+def test_met1_landings_on_neighbouring_tracks_fail_m1_2():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1', 'lane': True}
+    source['met1'] = [{'net': 'Y1', 'track': 3, 'between': ['lane 0', 'gate 2']},
+                      {'net': 'A', 'track': 4, 'between': ['gate 1', 'gate 1']}]
+    with pytest.raises(DrawError, match='m1.2'):
+        draw('drawer_chain', source, SCHEMATIC)
+
+
+def test_wire_end_on_a_node_without_that_contact_fails():
+    source = copy.deepcopy(CHAIN)
+    source['wire'] = [{'net': 'Y', 'track': 3, 'between': ['node 2 x', 'gate 2']}]
+    with pytest.raises(DrawError, match="endpoint|no x contact"):
         draw('drawer_chain', source, SCHEMATIC)

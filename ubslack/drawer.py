@@ -510,10 +510,7 @@ class Drawer:
         return self.contact_slot.get((k, side), self.gate_slot[k])
 
     def end_order(self, end):
-        kind, index, side = end
-        if kind == 'gate':
-            return self.contact_position(index, side).order
-        return self.lane_slot[index].order
+        return self.end_slot(end).order
 
     # shapes of each slot, relative to its x
 
@@ -804,10 +801,7 @@ class Drawer:
         return min(widths)
 
     def end_x(self, end):
-        kind, index, side = end
-        if kind == 'gate':
-            return self.contact_position(index, side).x
-        return self.lane_slot[index].x
+        return self.end_slot(end).x
 
     def draw_met1(self, x):
         r = self.rules
