@@ -183,6 +183,16 @@ def test_internal_net_has_no_pin(joined):
     assert take('li1_pin').interacting(db.Region(db.Box(1600, 0, 1620, DOUBLE))).is_empty()
 
 
+def test_half_with_a_single_pin_keeps_it(tmp_path):
+    lower = write_half(tmp_path, 'one_pin_lower', LOWER_WIDTH, [], [('Q', (145, 425, 315, 595), (230, 510))])
+    upper = write_half(tmp_path, 'one_pin_upper', UPPER_WIDTH, [], [('E', (145, 425, 315, 595), (230, 510))])
+    path = tmp_path / 'one_pin.gds'
+    stitch('one_pin', lower, upper, path, crossings=[], ports=['E', 'Q'])
+    _, _, _, take = shapes_of(path, 'one_pin')
+    for y0, y1 in ((0, ROW), (ROW, DOUBLE)):
+        assert not (take('li1_pin') & db.Region(db.Box(0, y0, LOWER_WIDTH, y1))).is_empty()
+
+
 def test_crossings_found_from_the_labels(halves, tmp_path):
     result = stitch('double_cell', *halves, tmp_path / 'double_cell.gds', ports=PORTS)
     assert result['crossings'] == CROSSINGS

@@ -94,8 +94,8 @@ def lef_area(path, cell):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-def recipe(name, root=ROOT):
-    path = root / 'cells' / f'{name}.toml'
+def recipe(name, root=ROOT, cells=None):
+    path = (cells or root / 'cells') / f'{name}.toml'
     if not path.exists():
         raise CellError(f'{path} is missing')
     with open(path, 'rb') as handle:

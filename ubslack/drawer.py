@@ -131,6 +131,8 @@ class Drawer:
             if absent:
                 raise DrawError(f'{origin}: the schematic of {cell} lacks {", ".join(absent)}')
             self.devices = [d for d in self.devices if d['name'] in devices]
+        self.restricted = devices is not None
+        self.half = self.restricted or partial
         self.partial = partial
         self.align = dict(align or {})
         self.shift = 0
@@ -306,8 +308,9 @@ class Drawer:
                               and {d['drain'], d['source']} == want[1]), None)
                 if found is None:
                     article = 'an' if kind == 'nfet' else 'a'
+                    lacks = 'lacks or the other half draws' if self.restricted else 'lacks'
                     self.fail(f'gate {k} asks for {article} {kind} with gate {want[0]} between {left["nets"][row]} '
-                              f'and {right["nets"][row]}, which the schematic of {self.cell} lacks')
+                              f'and {right["nets"][row]}, which the schematic of {self.cell} {lacks}')
                 unused.remove(found)
                 self.widths[(k, row)] = nm(found['w'])
                 lengths.add(nm(found['l']))
@@ -953,8 +956,8 @@ class Drawer:
 
     def labels(self):
         # each signal port is labelled on the first li1 of its net, and a crossing's net on the
-        # top of its crossing, where the stitcher joins it
-        signals = [p for p in self.ports if p not in SUPPLIES and (not self.partial or p in self.used_nets)]
+        # top of its crossing, where the stitcher joins it, and a half labels only the ports it uses
+        signals = [p for p in self.ports if p not in SUPPLIES and (not self.half or p in self.used_nets)]
         placed = []
         for net, x in self.crossings.items():
             placed.append((net, x, CROSSING_TOP - self.rules.licon // 2))

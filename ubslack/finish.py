@@ -174,7 +174,7 @@ def pin_access(net, li1, width, foreign_met1=db.Region(), mcons=db.Region()):
     return [best[1]], best[2]
 
 
-def finish(source_gds, cell_name, signal_ports, out_gds, placed=False):
+def finish(source_gds, cell_name, signal_ports, out_gds, placed=False, carried=()):
     source = db.Layout()
     source.read(str(source_gds))
     cell = source.cell(cell_name)
@@ -250,13 +250,19 @@ def finish(source_gds, cell_name, signal_ports, out_gds, placed=False):
     # signal pins on the li1 tracks
     li1.merge()
     placed = {}
+    kept = []
     for text, x, y in labels(cell, source, 'li1_label'):
-        if text not in signal_ports or text in placed:
+        if (text not in signal_ports and text not in carried) or text in placed:
             continue
         point = shift * db.Point(x, y)
         seed = box_region(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
         if li1.interacting(seed).is_empty():
             raise FinishError(f'label {text} is on no li1')
+
+        # a carried label names an internal net for the stitcher, and stays where it is without a pin
+        if text in carried:
+            kept.append((text, point.x, point.y))
+            continue
         points, stub = [], db.Region()
         layers = conductors(li1, mcon, met1, licon, poly, diff)
         shapes = net_metal(seed, layers)
@@ -281,6 +287,8 @@ def finish(source_gds, cell_name, signal_ports, out_gds, placed=False):
         for x, y in points:
             top.shapes(index['li1_pin']).insert(db.Box(x - half, y - half, x + half, y + half))
         x, y = points[0]
+        top.shapes(index['li1_label']).insert(db.Text(text, x, y))
+    for text, x, y in kept:
         top.shapes(index['li1_label']).insert(db.Text(text, x, y))
 
     # supply pins and well labels

@@ -61,11 +61,13 @@ def read_half(where, gds, cell_name):
                           f'not one hd row ({um(ROW)} um)')
     if boundary.left or boundary.bottom or boundary.width() % t.SITE_WIDTH:
         raise StitchError(f'{gds}: {where} half {cell_name} has its prBoundary {boundary} off the site grid')
-    # a region read from a layout reads it lazily, so every one is merged into a copy of
-    # its own before the layout goes out of scope
-    shapes = {name: region(cell, layout, name).merged() for name in DRAWN}
-    return Half(where, boundary.width(), shapes,
-                labels(cell, layout, 'li1_label'), region(cell, layout, 'li1_pin').merged())
+    # a region read from a layout reads it lazily, and merging one that holds a single shape
+    # still does, so every one is copied shape by shape before the layout goes out of scope
+    def copy(name):
+        return db.Region(list(region(cell, layout, name).merged().each()))
+
+    shapes = {name: copy(name) for name in DRAWN}
+    return Half(where, boundary.width(), shapes, labels(cell, layout, 'li1_label'), copy('li1_pin'))
 
 
 def pad(half, width):

@@ -2,11 +2,11 @@
 
 ## Flow
 
-A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads. Either way the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated and ub_dutytrim_1 is drawn from its layout source. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer takes their place in a drawn cell.
+A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads. A double-height cell is drawn in two halves, from `cells/CELL.lower.layout` and `cells/CELL.upper.layout`. In every case the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated, ub_dutytrim_1 is drawn from its layout source, and ub_tms_1 is to be the first cell drawn in halves. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer takes their place in a drawn cell.
 
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
-3. `ubslack.finish` turns lclayout's cell into the library cell and writes `build/gds/CELL.gds`.
+3. `ubslack.finish` turns the generated or drawn cell into the library cell and writes `build/gds/CELL.gds`. The halves of a double-height cell are drawn until their crossings meet, finished one at a time as single-height cells, and joined by `ubslack.stitch` into `build/gds/CELL.gds`, as the Stitcher section describes.
 4. `ubslack.lef` writes `build/lef/CELL.lef` from the finished GDS, and `build/lef/ubslack_site.lef` with the double-height site. Each port takes all the li1, mcon and met1 of its net, joined through mcon, poly or diffusion, so that only other nets' metal is an obstruction. The mcons are listed so that a block's router keeps its own mcons ct.2 from the cell's. The committed copies under `lef/` must equal these, which signoff's rebuilt check holds.
 5. `ubslack.access` counts the access points of every signal pin, on the finished GDS and on the LEF, and the stage refuses a cell that falls short, naming the pin. The rule is given under Pin access below.
 
@@ -39,10 +39,20 @@ The source is a TOML file. Its `columns` list the strips from left to right as n
 | `break` | a diffusion break between the two nodes either side of it, in both rows, or with `row = "n"` or `"p"` in that row only |
 | `step` | on a column or a break, its distance in um from the column before it, which fails if the rules need more; at the top of the source, the least step between neighbouring columns |
 | `sites` | the cell width in sites, which fails if the columns need more |
-| `[[wire]]` | an li1 wire of `net` on `track` 1 to 6, `between` two of `gate K`, `gate K n`, `gate K p` and `lane I` |
+| `[[wire]]` | an li1 wire of `net` on `track` 1 to 6, `between` two or more ends, each `gate K`, `gate K n`, `gate K p`, `node I n`, `node I p` or `lane I` |
 | `[[met1]]` | a met1 row of `net` along the n or p mcon row over the listed `nodes`, or a met1 column over `node` joining its two rows |
+| `[[met1]]`, `track` | a met1 wire of `net` on li1 track 1 to 6, `between` two or more ends as for `[[wire]]`, with an mcon on the li1 of each end |
+| `[[crossing]]` | the li1 of `net` at the end `at`, taken as for `[[wire]]`, raised to the top of the row on an li1 track, where the stitcher joins it to the other half |
+
+An end `node I n` or `node I p` is the contact of node I in that row, and its li1 runs along the column to the tracks of its wires. Every end of a wire must carry the wire's net. The body of a met1 wire is m1.1 wide, and only its landings over the mcons are 0.23 um tall. A net crosses at most once in a source.
 
 Each gate column asks for an nfet and a pfet, or the one device of its row, with its gate nets between the nets of the nodes either side. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
+
+### Halves
+
+The drawer also draws one half of a double-height cell against the whole cell's schematic. Drawing a lower half, it leaves the devices that the source does not ask for undrawn instead of refusing the source. An upper half is matched against those devices only, and must draw each of them, so a device that the lower half has drawn cannot be drawn again. A half labels the cell ports that its devices use and the nets of its crossings, each crossing at its top.
+
+A crossing stands on an li1 track of the finished cell, as far left as the rules allow. Its li1 ends li.3 below the middle li1 rail, which the stitcher cuts for it. The drawer can be told to hold a crossing no further left than a given x, which the layout stage uses to make the crossings of both halves meet.
 
 ### One-row columns and breaks
 
@@ -57,15 +67,19 @@ A contact shifted left is placed before its gate, as far left as the rules allow
 | item | y |
 |---|---|
 | n diffusion | from 0.235 um up, as wide as the widest nfet |
-| p diffusion | down from 2.46 um, as wide as the widest pfet |
+| p diffusion | down from its edge, as wide as the widest pfet |
 | mcon rows | on the li1 tracks at 0.51 um and 2.21 um, where their met1 keeps m1.2 from the rails |
 | diffusion contacts | as near their rail as licon.5c allows while their li1 still covers the mcon row |
-| poly contact row `bottom` | licon.14 above the n diffusion |
-| poly contact row `top` | below the p diffusion by the p-diffusion to poly licon spacing of the technology file |
+| poly contact row `bottom` | licon.14 above the widest n diffusion near the gate |
+| poly contact row `top` | below the widest p diffusion near the gate by the p-diffusion to poly licon spacing of the technology file |
 | poly contact row `middle` | halfway between the two |
 | wires | on the li1 tracks at y = 0.17 + 0.34 j um |
 
-A wider device moves only its own diffusion edge and, if it is the widest in its row, the poly contact row on that side. The columns stay where they are.
+The p diffusion edge is at 2.46 um. Where the widest pfet would then come within difftap.8 of the nwell's lower edge, the edge rises as far as it needs to, up to 2.485 um, and a pfet that needs more stops the drawer.
+
+Each gate has contact rows of its own. The diffusion near a gate is that of the nodes either side of it and either side of its neighbouring gates, and also of the gate after those where the gate's contact joins the next gate. Each node is as wide as the widest device beside it in its row, or as the narrowest device of its strip where it has none. A column of narrow devices can therefore hold the two contacts of a split gate while wider devices stand elsewhere in the row. A gate whose rows leave no room between them stops the drawer.
+
+A wider device moves only its own diffusion edge and the contact rows of the gates near it. The columns stay where they are.
 
 ### Steps between columns
 
@@ -133,6 +147,8 @@ The finisher adds what lclayout does not draw and never moves a device or a wire
 
 A step that cannot be done cleanly stops the build with the place that failed, and the layout is not written.
 
+A label whose name is not a signal port is dropped, unless the caller asks for it to be carried. A carried label stays where it is, on its li1 and without a pin, which is how a half keeps the names of its internal crossing nets for the stitcher.
+
 ## Double-height cells
 
 A double-height cell is two single-height halves, the upper one mirrored about y = 2.72 um so that both share the VPWR rail there. `ubslack.lef` reads the site from the cell's height. A height of 2.72 um gives unithd as before, 5.44 um gives ubslack_double (0.46 by 5.44 um, SYMMETRY X Y), and any other height stops the build. Each rail is the met1 across the cell on its row boundary, and the met1 label on it must name the expected net, so a missing or wrongly labelled rail also stops the build.
@@ -169,6 +185,20 @@ A crossing that breaks one of these stops the stitcher with the crossing's net a
         --cross NET@X --ports CK,D,RN,RN_ERR,M,Q,ERR
 
 Without `--cross` the crossings are found from the labels, and `--no-crossings` stitches the halves with none. X is in um.
+
+The layout stage builds a cell as double-height when it finds `cells/CELL.lower.layout` or `cells/CELL.upper.layout`. Both sources are drawn against the whole cell's schematic `cells/CELL.spice`, and a cell that also has `cells/CELL.layout` stops the build.
+
+1. The drawer draws the lower half, leaving undrawn the devices that its source does not name, and then the upper half from those devices only. A device that neither half draws, or that both name, stops the build.
+2. Drawing both halves is one round. In each round the upper half's crossings are held no further left than the lower half's, and from the second round on the lower half's are held no further left than the upper half's of the round before. The rounds end when every crossing stands at the same x in both halves. A cell whose crossings still stand apart after four rounds stops the build, naming the nets and both x positions, and so does a net that crosses in one half only.
+3. Each half is finished as a drawn single-height cell. The finisher draws pins for the cell's ports that the half labels and carries the labels of internal crossing nets.
+4. The stitcher joins the finished halves into `build/gds/CELL.gds`, with the crossings at the x where both halves placed them and with the cell's signal ports, so that the internal nets lose their labels.
+
+The LEF and the access checks then follow as for any cell. The halves stay in `build/drawn/CELL/`.
+
+| file | holds |
+|---|---|
+| `CELL.lower.gds`, `CELL.upper.gds` | each half as the drawer drew it |
+| `CELL.lower.finished.gds`, `CELL.upper.finished.gds` | each half finished as a single-height cell |
 
 ## Pin access
 
