@@ -14,6 +14,8 @@ The same sources give the same layout on every run. lclayout orders its routing 
 
 ## Drawn cells
 
+A cell is drawn where lclayout does not route it. lclayout routed none of 13 sequential and dynamic cells of 14 to 32 devices in the hd template ("lclayout runs on sequential and dynamic cells in the hd template", in the project's shared records), nor ub_dutytrim_1's 12 devices, so both ub_dutytrim_1 and the halves of ub_tms_1 are drawn. They are to come from lclayout once it routes them.
+
 A drawn cell is written at its final place, with its prBoundary on the site grid, its devices, poly, licons, li1, mcons and met1, and an li1 label for each signal port on that port's li1. The rails, wells, implants, npc, markers and pins are left to the finisher, which takes the drawing without shifting or widening it. A source that the drawer refuses stops the build. The source states only the topology, so a resized device or a moved column needs no new coordinates.
 
 ## Drawer
