@@ -175,6 +175,15 @@ Both halves fit 29 sites by columns with nothing to spare, and neither fits by t
 
 Five nets cross the middle rail: ckb, ckd, DN, ERR_N and the foot of the second stage. CK, M and mb no longer cross, since CK drives only the clock inverter and the mode inverter sits with its loads. The estimate gives the crossings no columns of their own, which the drawn halves will settle.
 
+### Circuit cuts
+
+A half wider than 29 sites is to be cut, least harm first, by sharing the clock inverters between the flip-flop and the detector, by a weak keeper in place of a conditional one, by reusing the keepers' inverters, and last by a shorter D0. The first and the third are already in the circuit. ckb and ckd serve both parts, the forward inverters of the INTA and INTB keepers drive the discharge paths, and ERR's driver is the ERR_N keeper's forward inverter. The other two cuts were run as patches of the schematic, kept under `benches/cuts/`, with `signoff sim signoff/ubslack.toml BENCH --schematic` on commit e60b646 with the patch applied. Both fail benches, so neither is taken.
+
+| cut | patch | columns saved | result |
+|---|---|---|---|
+| INTA and INTB keepers as plain weak keepers of L = 0.8 um | `weak_keepers.patch` | 6 nfet columns of the detector half, for two gates 0.65 um longer | keeper passes; table1 case1 and case7 fail at ss_100C_1v60; window misses 2 inside cases at tt_025C_1v80 and 4 at ss_100C_1v60; errhold finds no INTA reset at tt_025C_1v80; fdm_setup misses 6 of 16 cases and covered is 0 |
+| D0's stack three high | `d0_three_high.patch` | 1 column of the flip-flop half | fdm_setup's least margin is -10 ps at tt_025C_1v80, with 2 points missed, and 15 ps at ss_100C_1v60, against 25 ps |
+
 ## Benches on the schematic
 
 Five decks judge the circuit, four through the locked rows and fdm_setup through the project's row fdm_setup_covered, on the schematic until the cell is drawn. The figures of table1, window and errhold are from `signoff sim signoff/ubslack.toml BENCH --schematic` on commits 5f84fb3 and bf0b373, those of fdm_setup are given under Forward-mode coverage, and the keeper bench's under Keepers.
