@@ -107,6 +107,31 @@ def test_break_under_the_rule_fails():
         draw('drawer_pair', source, SCHEMATIC)
 
 
+# lanes on the left
+
+def test_lane_on_the_left_stands_in_the_break():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': 'left'}
+    x = positions(draw('drawer_pair', source, SCHEMATIC))
+    assert x['lane 2'] - x['node 1'] == RULES.licon + RULES.li_space
+    assert x['node 2'] - x['node 1'] == 520
+    assert x['gate 2'] - x['node 2'] == 215
+
+
+def test_lane_on_the_right_holds_its_gate_off():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': True}
+    x = positions(draw('drawer_pair', source, SCHEMATIC))
+    assert x['gate 2'] - x['lane 2'] == RULES.licon + RULES.li_space
+
+
+def test_unknown_lane_fails():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': 'right'}
+    with pytest.raises(DrawError, match='node 2: lane is true, false or "left", not \'right\''):
+        draw('drawer_pair', source, SCHEMATIC)
+
+
 # column steps
 
 def test_step_beside_a_lane_that_passes_a_poly_contact():

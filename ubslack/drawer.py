@@ -181,6 +181,9 @@ class Drawer:
                 if contact in ROWS and contact not in rows:
                     self.fail(f'{where} has no {contact} diffusion to contact')
                 contacts = rows if contact is True else () if contact is False else (contact,)
+                lane = item.get('lane', False)
+                if lane not in (True, False, 'left'):
+                    self.fail(f'{where}: lane is true, false or "left", not {lane!r}')
                 step = item.get('step')
                 cut = ()
                 if broken is not None:
@@ -189,7 +192,7 @@ class Drawer:
                     broken = None
                 elif self.gates and self.gates[-1]['right'] is None:
                     self.gates[-1]['right'] = i
-                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': item.get('lane', False),
+                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': lane,
                                    'step': step, 'cut': cut})
                 self.sequence.append(('node', i))
                 expect = 'gate'
@@ -411,9 +414,13 @@ class Drawer:
         for kind, index in self.sequence:
             if kind == 'node':
                 node = self.nodes[index]
-                slot = add('node', index, previous, node['step'])
+                # a lane on the left is placed ahead of its node, from the column before it, so that
+                # at a strip's start it stands in the break rather than between the node and its gate
+                if node['lane'] == 'left':
+                    self.lane_slot[index] = add('lane', index, previous, floating=True)
+                slot = add('node', index, previous or self.lane_slot.get(index), node['step'])
                 self.node_slot[index] = slot
-                if node['lane']:
+                if node['lane'] is True:
                     self.lane_slot[index] = add('lane', index, slot, floating=True)
             else:
                 gate = self.gates[index - 1]
