@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from ubslack import template as t
-from ubslack.drawer import NDIFF_EDGE, RULES, DrawError, draw, load
+from ubslack.drawer import CROSSING_TOP, NDIFF_EDGE, RULES, DrawError, Drawer, draw, load
 
 CASES = Path(__file__).resolve().parent / 'cases'
 ROOT = CASES.parents[1]
@@ -130,6 +130,20 @@ def test_unknown_lane_fails():
     source['columns'][4] = {'node': 'Z', 'lane': 'right'}
     with pytest.raises(DrawError, match='node 2: lane is true, false or "left", not \'right\''):
         draw('drawer_pair', source, SCHEMATIC)
+
+
+def test_lane_of_a_one_row_node_carries_its_crossing_to_a_track():
+    source = copy.deepcopy(LONE)
+    source['columns'][4] = {'node': 'W', 'row': 'n', 'lane': True}
+    source['columns'][5:] = []
+    source['crossing'] = [{'net': 'W', 'at': 'lane 2'}]
+    drawing = Drawer('drawer_lone', source, SCHEMATIC, partial=True).run()
+    x = positions(drawing)
+    assert x['node 2'] - x['gate 2'] == 215
+    assert x['lane 2'] >= x['node 2'] and (x['lane 2'] - t.TRACK_X0) % t.SITE_WIDTH == 0
+    lane = next(s for s in drawing.shapes if s.layer == 'li1' and s.net == 'W' and s.x0 < x['lane 2'] < s.x1
+                and s.y1 > 2000)
+    assert (lane.y0, lane.y1) == (drawing.pad_y['n'][0], CROSSING_TOP)
 
 
 # column steps

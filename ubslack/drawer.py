@@ -461,7 +461,17 @@ class Drawer:
         kind, index, side = end
         if kind == 'gate':
             return self.gates[index - 1]['nets'][side if side in ROWS else 'n']
-        return self.nodes[index]['nets'][side if kind == 'node' else 'n']
+        if kind == 'lane':
+            return self.lane_net(index)
+        return self.nodes[index]['nets'][side]
+
+    def lane_net(self, i):
+        # a lane joins its node's contacts, in both rows or in the one row of a one-row node
+        node = self.nodes[i]
+        nets = {node['nets'][row] for row in node['contacts']}
+        if len(nets) != 1 or (node['rows'] == ROWS and set(node['contacts']) != set(ROWS)):
+            self.fail(f'node {i} has a lane but not one net contacted in both rows or in its one row')
+        return nets.pop()
 
     def read_track_wire(self, wire, where, least):
         net = self.known(wire.get('net', ''), where)
@@ -607,11 +617,10 @@ class Drawer:
                     shapes += self.contact_shapes(k, side, contact, slot)
         elif slot.kind == 'lane':
             i = slot.index
-            net = self.nodes[i]['nets']['n']
-            if self.nodes[i]['nets']['p'] != net or set(self.nodes[i]['contacts']) != set(ROWS):
-                self.fail(f'node {i} has a lane but not one net contacted in both rows')
-            high = max([self.pad_y['p'][1]] + [top for _, top in self.reaches(('lane', i, None))])
-            shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, high, ('node', i)))
+            net = self.lane_net(i)
+            spans = [self.pad_y[row] for row in self.nodes[i]['contacts']] + self.reaches(('lane', i, None))
+            low, high = min(y for y, _ in spans), max(y for _, y in spans)
+            shapes.append(Shape('li1', net, -half, low, half, high, ('node', i)))
         return shapes
 
     def gate_span(self, k):
@@ -786,8 +795,8 @@ class Drawer:
 
         # lanes joined to their node's contacts
         for i, slot in self.lane_slot.items():
-            net = self.nodes[i]['nets']['n']
-            for row in ROWS:
+            net = self.lane_net(i)
+            for row in self.nodes[i]['contacts']:
                 self.box('li1', net, x[('node', i)] - half, self.pad_y[row][0], slot.x + half, self.pad_y[row][1])
 
         # li1 wires on the tracks
