@@ -146,6 +146,18 @@ def test_lane_of_a_one_row_node_carries_its_crossing_to_a_track():
     assert (lane.y0, lane.y1) == (drawing.pad_y['n'][0], CROSSING_TOP)
 
 
+def test_li1_wire_from_a_node_contact():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['columns'][1] = {'gate': 'A', 'contact': {'row': 'bottom'}}
+    source['wire'] = [{'net': 'Y1', 'track': 5, 'between': ['node 0 p', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    x = positions(drawing)
+    y = t.TRACK_Y0 + 5 * t.TRACK_PITCH_Y
+    wire = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.y0 < y < s.y1]
+    assert min(s.x0 for s in wire) <= x['node 0'] and max(s.x1 for s in wire) >= x['gate 2']
+
+
 # column steps
 
 def test_step_beside_a_lane_that_passes_a_poly_contact():

@@ -530,7 +530,7 @@ class Drawer:
         kind, index, side = end
         if kind == 'gate':
             return self.contact_position(index, side).order
-        return self.lane_slot[index].order
+        return self.end_slot(end).order
 
     # shapes of each slot, relative to its x
 
@@ -823,7 +823,7 @@ class Drawer:
         kind, index, side = end
         if kind == 'gate':
             return self.contact_position(index, side).x
-        return self.lane_slot[index].x
+        return self.end_slot(end).x
 
     def draw_met1(self, x):
         r = self.rules
