@@ -201,6 +201,18 @@ def test_wider_pfet_moves_only_its_own_coordinates(tmp_path):
     assert changed.bbox().top == before.strip_y['p'][0]
 
 
+
+def test_wider_node_keeps_poly4_from_the_narrower_gate(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    drawing = draw('drawer_chain', CHAIN, wider)
+    x = positions(drawing)
+    below_narrow = db.Region(db.Box(x['gate 1'], 0, x['node 2'], drawing.pdiff_edge - 420))
+    gate = column_poly(drawing, x['gate 2'])
+    assert not (diffusion(drawing, 'p') & below_narrow).is_empty()
+    assert (diffusion(drawing, 'p') & below_narrow).separation_check(gate, t.KIT['poly.4']).is_empty()
+
 # the source against the schematic
 
 def test_unknown_net_fails():

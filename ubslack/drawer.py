@@ -43,6 +43,7 @@ class Rules:
     poly_side: int = t.KIT['licon.8']
     poly_end: int = t.KIT['licon.8a']
     gate_extension: int = t.KIT['poly.8']
+    poly_diff_space: int = t.KIT['poly.4']
     ndiff_poly_contact: int = t.KIT['licon.14']
     pdiff_poly_contact: int = t.technology.min_spacing[(t.technology.l_pdiffusion, t.technology.l_poly_contact)]
     li_space: int = t.KIT['li.3']
@@ -767,7 +768,8 @@ class Drawer:
                 if node['nets'][row] is None:
                     continue
                 beside = [(k, g) for k, g in enumerate(self.gates, 1) if i in (g['left'], g['right']) and row in g['rows']]
-                y0, y1 = self.diffusion_y(row, self.node_width(i, row, beside))
+                wide = self.node_width(i, row, beside)
+                y0, y1 = self.diffusion_y(row, wide)
                 ends = []
                 for side, facing, edge in ((-1, 'right', gate_half), (1, 'left', -gate_half)):
                     link = self.link(row, i, side)
@@ -778,6 +780,19 @@ class Drawer:
                     else:
                         enclosure = r.break_enclosure if link == 'cut' else r.diff_enclosure
                         ends.append(x[('node', i)] + side * (half + enclosure))
+
+                # where the node is wider than a device beside it, the wider part stands poly.4 off
+                # that device's gate, and the node runs on at the narrower width up to the gate
+                narrow = min([self.widths[(k, row)] for k, _ in beside] + [wide])
+                if narrow < wide:
+                    low, high = self.diffusion_y(row, narrow)
+                    self.box('diff', '', ends[0], low, ends[1], high)
+                    for k, g in beside:
+                        if self.widths[(k, row)] < wide:
+                            if g['right'] == i:
+                                ends[0] = max(ends[0], x[('gate', k)] + gate_half + r.poly_diff_space)
+                            else:
+                                ends[1] = min(ends[1], x[('gate', k)] - gate_half - r.poly_diff_space)
                 self.box('diff', '', ends[0], y0, ends[1], y1)
 
         # poly from each shifted or joined contact to its gates
