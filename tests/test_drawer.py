@@ -213,6 +213,19 @@ def test_wider_node_keeps_poly4_from_the_narrower_gate(tmp_path):
     assert not (diffusion(drawing, 'p') & below_narrow).is_empty()
     assert (diffusion(drawing, 'p') & below_narrow).separation_check(gate, t.KIT['poly.4']).is_empty()
 
+
+def test_width_step_holds_the_gates_apart(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    source = copy.deepcopy(CHAIN)
+    del source['step']
+    source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'bottom'}}
+    even = positions(draw('drawer_chain', source, SCHEMATIC))
+    stepped = positions(draw('drawer_chain', source, wider))
+    assert even['gate 2'] - even['gate 1'] == 430
+    assert stepped['gate 2'] - stepped['gate 1'] == 150 + t.KIT['poly.4'] + RULES.diff_overhang == 475
+
 # the source against the schematic
 
 def test_unknown_net_fails():

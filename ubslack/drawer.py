@@ -680,13 +680,27 @@ class Drawer:
             return before.x + (self.length + self.rules.diff_overhang) // 2, 'poly.7'
         return None
 
+    def width_step(self, slot):
+        # where a node joins devices of different widths, the wider device keeps poly.7 of diffusion
+        # at its own width and the narrower gate keeps poly.4 from it, which holds the gates apart
+        if slot.kind != 'gate':
+            return None
+        k = slot.index
+        gate = self.gates[k - 1]
+        for row in gate['rows']:
+            before = next((j for j, g in enumerate(self.gates, 1) if g['right'] == gate['left'] and row in g['rows']), None)
+            if before is not None and self.widths[(before, row)] != self.widths[(k, row)]:
+                r = self.rules
+                return self.gate_slot[before].x + self.length + r.poly_diff_space + r.diff_overhang, 'poly.4 and poly.7 at a width step'
+        return None
+
     def place(self):
         placed = []
         for slot in self.slots:
             shapes = self.slot_shapes(slot)
             floor = needed = 0 if slot.floor_from is None else slot.floor_from.x + slot.step
             reason = None
-            candidates = [self.stacked_step(slot)]
+            candidates = [self.stacked_step(slot), self.width_step(slot)]
             if slot.kind == 'gate':
                 candidates += [(c.x, 'its contact shifted left') for (k, _), c in self.contact_slot.items()
                                if k == slot.index and c.order < slot.order]
