@@ -226,6 +226,16 @@ def test_width_step_holds_the_gates_apart(tmp_path):
     assert even['gate 2'] - even['gate 1'] == 430
     assert stepped['gate 2'] - stepped['gate 1'] == 150 + t.KIT['poly.4'] + RULES.diff_overhang == 475
 
+
+def test_contact_rows_ignore_devices_across_a_break(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    before = draw('drawer_pair', PAIR, SCHEMATIC)
+    after = draw('drawer_pair', PAIR, wider)
+    assert after.poly_rows[1] == before.poly_rows[1]
+    assert after.poly_rows[2]['top'] == before.poly_rows[2]['top'] - 210
+
 # the source against the schematic
 
 def test_unknown_net_fails():

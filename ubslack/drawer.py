@@ -363,8 +363,14 @@ class Drawer:
         # the contact rows of a gate keep their spacing from the diffusion of the nodes beside it
         # and beside its neighbours, so that a column of narrow devices can take a split gate
         r = self.rules
-        span = [k - 1, k, k + 1]
-        if self.gates[k - 1]['contacts'].get('both', {}).get('join') == 'next':
+        # neighbours across a break stand too far off to matter
+        gate = self.gates[k - 1]
+        span = [k]
+        if k > 1 and self.gates[k - 2]['right'] == gate['left']:
+            span.append(k - 1)
+        if k < len(self.gates) and self.gates[k]['left'] == gate['right']:
+            span.append(k + 1)
+        if gate['contacts'].get('both', {}).get('join') == 'next':
             span.append(k + 2)
         wide = {}
         for row in ROWS:
