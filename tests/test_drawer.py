@@ -107,6 +107,57 @@ def test_break_under_the_rule_fails():
         draw('drawer_pair', source, SCHEMATIC)
 
 
+# lanes on the left
+
+def test_lane_on_the_left_stands_in_the_break():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': 'left'}
+    x = positions(draw('drawer_pair', source, SCHEMATIC))
+    assert x['lane 2'] - x['node 1'] == RULES.licon + RULES.li_space
+    assert x['node 2'] - x['node 1'] == 520
+    assert x['gate 2'] - x['node 2'] == 215
+
+
+def test_lane_on_the_right_holds_its_gate_off():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': True}
+    x = positions(draw('drawer_pair', source, SCHEMATIC))
+    assert x['gate 2'] - x['lane 2'] == RULES.licon + RULES.li_space
+
+
+def test_unknown_lane_fails():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': 'right'}
+    with pytest.raises(DrawError, match='node 2: lane is true, false or "left", not \'right\''):
+        draw('drawer_pair', source, SCHEMATIC)
+
+
+def test_lane_of_a_one_row_node_carries_its_crossing_to_a_track():
+    source = copy.deepcopy(LONE)
+    source['columns'][4] = {'node': 'W', 'row': 'n', 'lane': True}
+    source['columns'][5:] = []
+    source['crossing'] = [{'net': 'W', 'at': 'lane 2'}]
+    drawing = Drawer('drawer_lone', source, SCHEMATIC, partial=True).run()
+    x = positions(drawing)
+    assert x['node 2'] - x['gate 2'] == 215
+    assert x['lane 2'] >= x['node 2'] and (x['lane 2'] - t.TRACK_X0) % t.SITE_WIDTH == 0
+    lane = next(s for s in drawing.shapes if s.layer == 'li1' and s.net == 'W' and s.x0 < x['lane 2'] < s.x1
+                and s.y1 > 2000)
+    assert (lane.y0, lane.y1) == (drawing.pad_y['n'][0], CROSSING_TOP)
+
+
+def test_li1_wire_from_a_node_contact():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['columns'][1] = {'gate': 'A', 'contact': {'row': 'bottom'}}
+    source['wire'] = [{'net': 'Y1', 'track': 5, 'between': ['node 0 p', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    x = positions(drawing)
+    y = t.TRACK_Y0 + 5 * t.TRACK_PITCH_Y
+    wire = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.y0 < y < s.y1]
+    assert min(s.x0 for s in wire) <= x['node 0'] and max(s.x1 for s in wire) >= x['gate 2']
+
+
 # column steps
 
 def test_step_beside_a_lane_that_passes_a_poly_contact():
@@ -149,6 +200,41 @@ def test_wider_pfet_moves_only_its_own_coordinates(tmp_path):
     assert changed.bbox().bottom == before.strip_y['p'][0] - 210
     assert changed.bbox().top == before.strip_y['p'][0]
 
+
+
+def test_wider_node_keeps_poly4_from_the_narrower_gate(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    drawing = draw('drawer_chain', CHAIN, wider)
+    x = positions(drawing)
+    below_narrow = db.Region(db.Box(x['gate 1'], 0, x['node 2'], drawing.pdiff_edge - 420))
+    gate = column_poly(drawing, x['gate 2'])
+    assert not (diffusion(drawing, 'p') & below_narrow).is_empty()
+    assert (diffusion(drawing, 'p') & below_narrow).separation_check(gate, t.KIT['poly.4']).is_empty()
+
+
+def test_width_step_holds_the_gates_apart(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    source = copy.deepcopy(CHAIN)
+    del source['step']
+    source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'bottom'}}
+    even = positions(draw('drawer_chain', source, SCHEMATIC))
+    stepped = positions(draw('drawer_chain', source, wider))
+    assert even['gate 2'] - even['gate 1'] == 430
+    assert stepped['gate 2'] - stepped['gate 1'] == 150 + t.KIT['poly.4'] + RULES.diff_overhang == 475
+
+
+def test_contact_rows_ignore_devices_across_a_break(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    before = draw('drawer_pair', PAIR, SCHEMATIC)
+    after = draw('drawer_pair', PAIR, wider)
+    assert after.poly_rows[1] == before.poly_rows[1]
+    assert after.poly_rows[2]['top'] == before.poly_rows[2]['top'] - 210
 
 # the source against the schematic
 

@@ -43,6 +43,7 @@ class Rules:
     poly_side: int = t.KIT['licon.8']
     poly_end: int = t.KIT['licon.8a']
     gate_extension: int = t.KIT['poly.8']
+    poly_diff_space: int = t.KIT['poly.4']
     ndiff_poly_contact: int = t.KIT['licon.14']
     pdiff_poly_contact: int = t.technology.min_spacing[(t.technology.l_pdiffusion, t.technology.l_poly_contact)]
     li_space: int = t.KIT['li.3']
@@ -183,6 +184,9 @@ class Drawer:
                 if contact in ROWS and contact not in rows:
                     self.fail(f'{where} has no {contact} diffusion to contact')
                 contacts = rows if contact is True else () if contact is False else (contact,)
+                lane = item.get('lane', False)
+                if lane not in (True, False, 'left'):
+                    self.fail(f'{where}: lane is true, false or "left", not {lane!r}')
                 step = item.get('step')
                 cut = ()
                 if broken is not None:
@@ -191,7 +195,7 @@ class Drawer:
                     broken = None
                 elif self.gates and self.gates[-1]['right'] is None:
                     self.gates[-1]['right'] = i
-                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': item.get('lane', False),
+                self.nodes.append({'nets': nets, 'rows': rows, 'contacts': contacts, 'lane': lane,
                                    'step': step, 'cut': cut})
                 self.sequence.append(('node', i))
                 expect = 'gate'
@@ -362,8 +366,14 @@ class Drawer:
         # the contact rows of a gate keep their spacing from the diffusion of the nodes beside it
         # and beside its neighbours, so that a column of narrow devices can take a split gate
         r = self.rules
-        span = [k - 1, k, k + 1]
-        if self.gates[k - 1]['contacts'].get('both', {}).get('join') == 'next':
+        # neighbours across a break stand too far off to matter
+        gate = self.gates[k - 1]
+        span = [k]
+        if k > 1 and self.gates[k - 2]['right'] == gate['left']:
+            span.append(k - 1)
+        if k < len(self.gates) and self.gates[k]['left'] == gate['right']:
+            span.append(k + 1)
+        if gate['contacts'].get('both', {}).get('join') == 'next':
             span.append(k + 2)
         wide = {}
         for row in ROWS:
@@ -414,9 +424,13 @@ class Drawer:
         for kind, index in self.sequence:
             if kind == 'node':
                 node = self.nodes[index]
-                slot = add('node', index, previous, node['step'])
+                # a lane on the left is placed ahead of its node, from the column before it, so that
+                # at a strip's start it stands in the break rather than between the node and its gate
+                if node['lane'] == 'left':
+                    self.lane_slot[index] = add('lane', index, previous, floating=True)
+                slot = add('node', index, previous or self.lane_slot.get(index), node['step'])
                 self.node_slot[index] = slot
-                if node['lane']:
+                if node['lane'] is True:
                     self.lane_slot[index] = add('lane', index, slot, floating=True)
             else:
                 gate = self.gates[index - 1]
@@ -457,7 +471,17 @@ class Drawer:
         kind, index, side = end
         if kind == 'gate':
             return self.gates[index - 1]['nets'][side if side in ROWS else 'n']
-        return self.nodes[index]['nets'][side if kind == 'node' else 'n']
+        if kind == 'lane':
+            return self.lane_net(index)
+        return self.nodes[index]['nets'][side]
+
+    def lane_net(self, i):
+        # a lane joins its node's contacts, in both rows or in the one row of a one-row node
+        node = self.nodes[i]
+        nets = {node['nets'][row] for row in node['contacts']}
+        if len(nets) != 1 or (node['rows'] == ROWS and set(node['contacts']) != set(ROWS)):
+            self.fail(f'node {i} has a lane but not one net contacted in both rows or in its one row')
+        return nets.pop()
 
     def read_track_wire(self, wire, where, least):
         net = self.known(wire.get('net', ''), where)
@@ -600,11 +624,10 @@ class Drawer:
                     shapes += self.contact_shapes(k, side, contact, slot)
         elif slot.kind == 'lane':
             i = slot.index
-            net = self.nodes[i]['nets']['n']
-            if self.nodes[i]['nets']['p'] != net or set(self.nodes[i]['contacts']) != set(ROWS):
-                self.fail(f'node {i} has a lane but not one net contacted in both rows')
-            high = max([self.pad_y['p'][1]] + [top for _, top in self.reaches(('lane', i, None))])
-            shapes.append(Shape('li1', net, -half, self.pad_y['n'][0], half, high, ('node', i)))
+            net = self.lane_net(i)
+            spans = [self.pad_y[row] for row in self.nodes[i]['contacts']] + self.reaches(('lane', i, None))
+            low, high = min(y for y, _ in spans), max(y for _, y in spans)
+            shapes.append(Shape('li1', net, -half, low, half, high, ('node', i)))
         return shapes
 
     def gate_span(self, k):
@@ -663,13 +686,27 @@ class Drawer:
             return before.x + (self.length + self.rules.diff_overhang) // 2, 'poly.7'
         return None
 
+    def width_step(self, slot):
+        # where a node joins devices of different widths, the wider device keeps poly.7 of diffusion
+        # at its own width and the narrower gate keeps poly.4 from it, which holds the gates apart
+        if slot.kind != 'gate':
+            return None
+        k = slot.index
+        gate = self.gates[k - 1]
+        for row in gate['rows']:
+            before = next((j for j, g in enumerate(self.gates, 1) if g['right'] == gate['left'] and row in g['rows']), None)
+            if before is not None and self.widths[(before, row)] != self.widths[(k, row)]:
+                r = self.rules
+                return self.gate_slot[before].x + self.length + r.poly_diff_space + r.diff_overhang, 'poly.4 and poly.7 at a width step'
+        return None
+
     def place(self):
         placed = []
         for slot in self.slots:
             shapes = self.slot_shapes(slot)
             floor = needed = 0 if slot.floor_from is None else slot.floor_from.x + slot.step
             reason = None
-            candidates = [self.stacked_step(slot)]
+            candidates = [self.stacked_step(slot), self.width_step(slot)]
             if slot.kind == 'gate':
                 candidates += [(c.x, 'its contact shifted left') for (k, _), c in self.contact_slot.items()
                                if k == slot.index and c.order < slot.order]
@@ -751,7 +788,8 @@ class Drawer:
                 if node['nets'][row] is None:
                     continue
                 beside = [(k, g) for k, g in enumerate(self.gates, 1) if i in (g['left'], g['right']) and row in g['rows']]
-                y0, y1 = self.diffusion_y(row, self.node_width(i, row, beside))
+                wide = self.node_width(i, row, beside)
+                y0, y1 = self.diffusion_y(row, wide)
                 ends = []
                 for side, facing, edge in ((-1, 'right', gate_half), (1, 'left', -gate_half)):
                     link = self.link(row, i, side)
@@ -762,6 +800,19 @@ class Drawer:
                     else:
                         enclosure = r.break_enclosure if link == 'cut' else r.diff_enclosure
                         ends.append(x[('node', i)] + side * (half + enclosure))
+
+                # where the node is wider than a device beside it, the wider part stands poly.4 off
+                # that device's gate, and the node runs on at the narrower width up to the gate
+                narrow = min([self.widths[(k, row)] for k, _ in beside] + [wide])
+                if narrow < wide:
+                    low, high = self.diffusion_y(row, narrow)
+                    self.box('diff', '', ends[0], low, ends[1], high)
+                    for k, g in beside:
+                        if self.widths[(k, row)] < wide:
+                            if g['right'] == i:
+                                ends[0] = max(ends[0], x[('gate', k)] + gate_half + r.poly_diff_space)
+                            else:
+                                ends[1] = min(ends[1], x[('gate', k)] - gate_half - r.poly_diff_space)
                 self.box('diff', '', ends[0], y0, ends[1], y1)
 
         # poly from each shifted or joined contact to its gates
@@ -779,8 +830,8 @@ class Drawer:
 
         # lanes joined to their node's contacts
         for i, slot in self.lane_slot.items():
-            net = self.nodes[i]['nets']['n']
-            for row in ROWS:
+            net = self.lane_net(i)
+            for row in self.nodes[i]['contacts']:
                 self.box('li1', net, x[('node', i)] - half, self.pad_y[row][0], slot.x + half, self.pad_y[row][1])
 
         # li1 wires on the tracks
