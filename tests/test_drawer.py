@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from ubslack import template as t
-from ubslack.drawer import NDIFF_EDGE, RULES, DrawError, Drawer, draw, load, track_y
+from ubslack.drawer import CROSSING_TOP, NDIFF_EDGE, RULES, Drawer, DrawError, draw, load, track_y
 
 CASES = Path(__file__).resolve().parent / 'cases'
 ROOT = CASES.parents[1]
@@ -108,6 +108,57 @@ def test_break_under_the_rule_fails():
         draw('drawer_pair', source, SCHEMATIC)
 
 
+# lanes on the left
+
+def test_lane_on_the_left_stands_in_the_break():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': 'left'}
+    x = positions(draw('drawer_pair', source, SCHEMATIC))
+    assert x['lane 2'] - x['node 1'] == RULES.licon + RULES.li_space
+    assert x['node 2'] - x['node 1'] == 520
+    assert x['gate 2'] - x['node 2'] == 215
+
+
+def test_lane_on_the_right_holds_its_gate_off():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': True}
+    x = positions(draw('drawer_pair', source, SCHEMATIC))
+    assert x['gate 2'] - x['lane 2'] == RULES.licon + RULES.li_space
+
+
+def test_unknown_lane_fails():
+    source = copy.deepcopy(PAIR)
+    source['columns'][4] = {'node': 'Z', 'lane': 'right'}
+    with pytest.raises(DrawError, match='node 2: lane is true, false or "left", not \'right\''):
+        draw('drawer_pair', source, SCHEMATIC)
+
+
+def test_lane_of_a_one_row_node_carries_its_crossing_to_a_track():
+    source = copy.deepcopy(LONE)
+    source['columns'][4] = {'node': 'W', 'row': 'n', 'lane': True}
+    source['columns'][5:] = []
+    source['crossing'] = [{'net': 'W', 'at': 'lane 2'}]
+    drawing = Drawer('drawer_lone', source, SCHEMATIC, partial=True).run()
+    x = positions(drawing)
+    assert x['node 2'] - x['gate 2'] == 215
+    assert x['lane 2'] >= x['node 2'] and (x['lane 2'] - t.TRACK_X0) % t.SITE_WIDTH == 0
+    lane = next(s for s in drawing.shapes if s.layer == 'li1' and s.net == 'W' and s.x0 < x['lane 2'] < s.x1
+                and s.y1 > 2000)
+    assert (lane.y0, lane.y1) == (drawing.pad_y['n'][0], CROSSING_TOP)
+
+
+def test_li1_wire_from_a_node_contact():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['columns'][1] = {'gate': 'A', 'contact': {'row': 'bottom'}}
+    source['wire'] = [{'net': 'Y1', 'track': 5, 'between': ['node 0 p', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    x = positions(drawing)
+    y = t.TRACK_Y0 + 5 * t.TRACK_PITCH_Y
+    wire = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.y0 < y < s.y1]
+    assert min(s.x0 for s in wire) <= x['node 0'] and max(s.x1 for s in wire) >= x['gate 2']
+
+
 # column steps
 
 def test_step_beside_a_lane_that_passes_a_poly_contact():
@@ -150,6 +201,41 @@ def test_wider_pfet_moves_only_its_own_coordinates(tmp_path):
     assert changed.bbox().bottom == before.strip_y['p'][0] - 210
     assert changed.bbox().top == before.strip_y['p'][0]
 
+
+
+def test_wider_node_keeps_poly4_from_the_narrower_gate(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    drawing = draw('drawer_chain', CHAIN, wider)
+    x = positions(drawing)
+    below_narrow = db.Region(db.Box(x['gate 1'], 0, x['node 2'], drawing.pdiff_edge - 420))
+    gate = column_poly(drawing, x['gate 2'])
+    assert not (diffusion(drawing, 'p') & below_narrow).is_empty()
+    assert (diffusion(drawing, 'p') & below_narrow).separation_check(gate, t.KIT['poly.4']).is_empty()
+
+
+def test_width_step_holds_the_gates_apart(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    source = copy.deepcopy(CHAIN)
+    del source['step']
+    source['columns'][3] = {'gate': 'Y1', 'contact': {'row': 'bottom'}}
+    even = positions(draw('drawer_chain', source, SCHEMATIC))
+    stepped = positions(draw('drawer_chain', source, wider))
+    assert even['gate 2'] - even['gate 1'] == 430
+    assert stepped['gate 2'] - stepped['gate 1'] == 150 + t.KIT['poly.4'] + RULES.diff_overhang == 475
+
+
+def test_contact_rows_ignore_devices_across_a_break(tmp_path):
+    wider = tmp_path / 'drawer_cells.spice'
+    wider.write_text(SCHEMATIC.read_text().replace('XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
+                                                   'XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    before = draw('drawer_pair', PAIR, SCHEMATIC)
+    after = draw('drawer_pair', PAIR, wider)
+    assert after.poly_rows[1] == before.poly_rows[1]
+    assert after.poly_rows[2]['top'] == before.poly_rows[2]['top'] - 210
 
 # the source against the schematic
 
@@ -361,7 +447,108 @@ def test_unknown_shift_fails():
         draw('drawer_chain', source, SCHEMATIC)
 
 
-# wires, lanes, met1 and crossings
+# halves of a double-height cell
+
+FIRST_INVERTER = {
+    'columns': [
+        {'node': 'Y1', 'lane': True},
+        {'gate': 'A', 'contact': {'row': 'top'}},
+        {'node': ['VGND', 'VPWR']},
+    ],
+    'crossing': [{'net': 'Y1', 'at': 'lane 0'}],
+}
+
+
+def half(source, **options):
+    return Drawer('drawer_chain', source, SCHEMATIC, **options).run()
+
+
+def test_half_leaves_the_other_devices_unused():
+    drawing = half(FIRST_INVERTER, partial=True)
+    assert sorted(drawing.unused) == ['MN2', 'MP2']
+
+
+def test_half_restricted_to_named_devices_fails_on_another():
+    with pytest.raises(DrawError, match='gate 1 asks for an nfet with gate A'):
+        half(FIRST_INVERTER, devices=['MN2', 'MP2'])
+
+
+def test_half_naming_a_device_the_schematic_lacks_fails():
+    with pytest.raises(DrawError, match='the schematic of drawer_chain lacks MNONE'):
+        half(FIRST_INVERTER, devices=['MN1', 'MP1', 'MNONE'])
+
+
+def test_crossing_stands_on_a_track_and_rises_to_the_top():
+    drawing = half(FIRST_INVERTER, partial=True)
+    x = drawing.crossings['Y1']
+    assert (x - 230) % 460 == 0
+    rise = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.x0 <= x <= s.x1]
+    assert max(s.y1 for s in rise) == CROSSING_TOP == 2720 - 85 - 170
+    assert ('Y1', x, CROSSING_TOP - RULES.licon // 2) in drawing.label_points
+
+
+@pytest.mark.parametrize('least', [1150, 1151])
+def test_crossing_aligned_to_the_other_half(least):
+    drawing = half(FIRST_INVERTER, partial=True, align={'Y1': least})
+    x = drawing.crossings['Y1']
+    assert x >= least and x - least < 460 and (x - 230) % 460 == 0
+
+
+def test_crossing_of_a_net_the_end_does_not_carry_fails():
+    source = copy.deepcopy(FIRST_INVERTER)
+    source['crossing'] = [{'net': 'A', 'at': 'lane 0'}]
+    with pytest.raises(DrawError, match='crossing 1 carries A but its end lane 0 is Y1'):
+        half(source, partial=True)
+
+
+def test_crossing_of_one_net_twice_fails():
+    source = copy.deepcopy(FIRST_INVERTER)
+    source['crossing'] = [{'net': 'Y1', 'at': 'lane 0'}, {'net': 'Y1', 'at': 'node 0 p'}]
+    with pytest.raises(DrawError, match='crossing 2: Y1 crosses twice'):
+        half(source, partial=True)
+
+
+# wire ends on diffusion contacts and met1 wires
+
+def test_wire_from_a_diffusion_contact_rises_to_its_track():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['wire'] = [{'net': 'Y1', 'track': 3, 'between': ['node 0 n', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    x = drawing.node_slot[0].x
+    riser = [s for s in drawing.shapes if s.layer == 'li1' and s.net == 'Y1' and s.x0 < x < s.x1 and s.y0 < 400]
+    assert max(s.y1 for s in riser) >= 170 + 3 * 340 + 85
+
+
+def test_met1_wire_lands_an_mcon_on_each_end():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1'}
+    source['met1'] = [{'net': 'Y1', 'track': 4, 'between': ['node 0 n', 'node 0 p', 'gate 2']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    mcons = [s for s in drawing.shapes if s.layer == 'mcon' and s.net == 'Y1']
+    assert sorted((s.y0 + s.y1) // 2 for s in mcons) == [170 + 4 * 340] * 3
+    body = [s for s in drawing.shapes if s.layer == 'met1' and s.net == 'Y1' and s.y1 - s.y0 == 140]
+    assert len(body) == 1
+
+
+def test_met1_landings_on_neighbouring_tracks_keep_m1_2():
+    source = copy.deepcopy(CHAIN)
+    source['columns'][0] = {'node': 'Y1', 'lane': True}
+    source['met1'] = [{'net': 'Y1', 'track': 3, 'between': ['lane 0', 'gate 2']},
+                      {'net': 'A', 'track': 4, 'between': ['gate 1', 'gate 1']}]
+    drawing = draw('drawer_chain', source, SCHEMATIC)
+    assert drawing.gate_slot[1].reason == 'm1.2'
+    assert drawing.gate_slot[1].x - drawing.lane_slot[0].x == 2 * (RULES.mcon // 2 + RULES.met1_end) + RULES.met1_space
+
+
+def test_wire_end_on_a_node_without_that_contact_fails():
+    source = copy.deepcopy(CHAIN)
+    source['wire'] = [{'net': 'Y', 'track': 3, 'between': ['node 2 x', 'gate 2']}]
+    with pytest.raises(DrawError, match="endpoint|no x contact"):
+        draw('drawer_chain', source, SCHEMATIC)
+
+
+# jogs, met1 on the mcon rows, tracks and crossings
 
 def chain_joined_by_a_wire():
     source = copy.deepcopy(CHAIN)
@@ -378,7 +565,7 @@ def net_region(drawing, layer, net):
     return region.merged()
 
 
-def half(source):
+def tms_half(source):
     return Drawer('ub_tms_1', source, TMS, partial=True).run()
 
 
@@ -409,9 +596,9 @@ def test_met1_on_the_mcon_row_lands_beside_it_at_a_gate():
     assert riser.bbox().bottom < track_y(1) and riser.bbox().top > track_y(2)
 
 
-def test_lane_of_another_net_is_a_jog_beside_its_node():
+def test_jog_carries_another_net_beside_its_node():
     source = copy.deepcopy(PAIR)
-    source['columns'][0] = {'node': ['VGND', 'VPWR'], 'lane': 'A'}
+    source['columns'][0] = {'node': ['VGND', 'VPWR'], 'jog': 'A'}
     source['wire'] = [{'net': 'A', 'track': 3, 'between': ['lane 0', 'gate 1']}]
     source['wire'].append({'net': 'A', 'track': 5, 'between': ['lane 0', 'gate 1']})
     drawing = draw('drawer_pair', source, SCHEMATIC)
@@ -431,7 +618,7 @@ def test_contact_rows_ignore_a_neighbour_across_a_break():
         {'gate': 'D', 'contact': {'row': 'top'}},
         {'node': ['VGND', 'VPWR']},
     ]}
-    drawing = half(source)
+    drawing = tms_half(source)
     narrow = drawing.pdiff_edge - 420 - RULES.pdiff_poly_contact - RULES.licon
     assert drawing.poly_rows[1]['top'] == narrow
     assert drawing.poly_rows[2]['top'] < narrow
@@ -453,7 +640,7 @@ def test_met1_landings_of_two_nets_keep_m12():
         'met1': [{'net': 'errn', 'track': 3, 'between': ['node 0 p', 'gate 2']},
                  {'net': 'ERR', 'track': 4, 'between': ['node 3 p', 'gate 1']}],
     }
-    drawing = half(source)
+    drawing = tms_half(source)
     assert drawing.gate_slot[1].x - drawing.node_slot[0].x == 2 * (RULES.mcon // 2 + RULES.met1_end) + RULES.met1_space
     assert drawing.gate_slot[1].reason == 'm1.2'
 
