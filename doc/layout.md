@@ -33,7 +33,9 @@ The source is a TOML file. Its `columns` list the strips from left to right as n
 | `node` | the net of a source or drain node, or a pair of the n and the p net |
 | `node`, `row` | `"n"` or `"p"` for a node with diffusion in that row only, which then takes one net |
 | `node`, `contact` | `false` for a node between stacked gates, `"n"` or `"p"` for a contact in one row only, contacts in each row of the node otherwise |
-| `node`, `lane` | a vertical li1 wire joining the node's contacts in both rows |
+| `node`, `lane` | a vertical li1 wire joining the node's contacts in both rows, or in the one row of a one-row node; `"left"` places it ahead of the node, in the break before a strip's first node |
+| `node`, `jog` | a vertical li1 wire of the named net beside the node, which wires on several tracks end on as `lane I` |
+| `node` or `gate`, `track` | `true` to stand the column on an li1 track of the finished cell, so that a port's contact or landing is an access point; on a node, `"lane"` stands its lane on a track instead |
 | `gate` | the gate net, or a pair of the n and the p net for a transmission gate |
 | `gate`, `row` | `"n"` or `"p"` for a column that holds an nfet or a pfet only |
 | `gate`, `contact` | a poly contact on the row `bottom`, `middle` or `top`, moved sideways off its column where a neighbour needs it (`shift = "left"` or `"right"`), or centred over the next node and joined in poly to the next gate (`join = "next"`) |
@@ -46,7 +48,7 @@ The source is a TOML file. Its `columns` list the strips from left to right as n
 | `[[met1]]`, `track` | a met1 wire of `net` on li1 track 1 to 6, `between` two or more ends as for `[[wire]]`, with an mcon on the li1 of each end |
 | `[[crossing]]` | the li1 of `net` at the end `at`, taken as for `[[wire]]`, raised to the top of the row on an li1 track, where the stitcher joins it to the other half |
 
-An end `node I n` or `node I p` is the contact of node I in that row, and its li1 runs along the column to the tracks of its wires. Every end of a wire must carry the wire's net. The body of a met1 wire is m1.1 wide, and only its landings over the mcons are 0.23 um tall. A net crosses at most once in a source.
+An end `node I n` or `node I p` is the contact of node I in that row, and its li1 runs along the column to the tracks of its wires. Every end of a wire must carry the wire's net. The body of a met1 wire is m1.1 wide, and only its landings over the mcons are 0.23 um tall. A gate's contact reaches the channel tracks only, so where a met1 wire runs on track 1 or 6 the gate's mcon lands on track 2 or 5 and met1 runs from there to the wire. A net crosses at most once in a source.
 
 Each gate column asks for an nfet and a pfet, or the one device of its row, with its gate nets between the nets of the nodes either side. The drawer refuses a source that names a net which the schematic lacks, that asks for a device which the schematic lacks, or that leaves a device of the schematic undrawn.
 
@@ -94,6 +96,8 @@ A poly contact draws a 0.27 by 0.33 um poly pad (licon.8 at its sides, licon.8a 
 | contact to contact across a break, in one row or both | 0.52 um | difftap.3, with licon.5a at the break side |
 | li1 wire or lane to a poly contact's li1 beside it | 0.34 um | li.1 and li.3 |
 | poly pad to any poly not joined to it | poly.2 between their edges | poly.2 |
+
+The mcons and met1 landings of met1 wires belong to the columns that they land on, so they take part in the placement, and a column moves until its mcons keep ct.2 and its landings keep m1.2 from those of other nets. Where a node is wider than a device beside it, the wider diffusion stands poly.4 off that device's gate, and the two gates either side of the width step stay poly.4 plus the 0.25 um of Magic's poly.7 apart, which the kit's KLayout deck does not check.
 
 Where a lane passes a poly contact in the next gate column, the lane or that column moves to 0.34 um from the contact, and elsewhere the step is the least that the rules allow, or the source's `step` where it is larger. At `step = 0.23` the columns keep the half pitch of the li1 tracks.
 
