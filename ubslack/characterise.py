@@ -436,7 +436,15 @@ def main():
 
     from . import liberty
     build = Path(args.build)
-    cells = args.cells or sorted(p.stem for p in (ROOT / 'cells').glob('*.toml'))
+    cells = args.cells
+    if not cells:
+        # the combinational characteriser takes the cells whose recipe gives their functions;
+        # a sequential cell's Liberty model is built apart from it
+        for path in sorted((ROOT / 'cells').glob('*.toml')):
+            if 'function' in cellview.recipe(path.stem):
+                cells.append(path.stem)
+            else:
+                print(f'{path.stem}: its recipe has no [function], so it is not characterised here')
     try:
         if not args.liberty_only:
             sessions = characterise(cells, args.corner, build, args.jobs)

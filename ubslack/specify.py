@@ -5,6 +5,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .cellview import recipe
+
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / 'lib' / 'ubslack__tt_025C_1v80.lib'
 SLEW_INDEX = 2
@@ -93,7 +95,8 @@ def main():
     parser.add_argument('--liberty', default=str(TYPICAL))
     args = parser.parse_args()
 
-    cells = args.cells or sorted(p.stem for p in (ROOT / 'cells').glob('*.toml'))
+    # only the characterised cells have Liberty timing to copy
+    cells = args.cells or sorted(p.stem for p in (ROOT / 'cells').glob('*.toml') if 'function' in recipe(p.stem))
     try:
         for cell in cells:
             model = ROOT / 'cells' / f'{cell}.v'
