@@ -147,11 +147,32 @@ The figures are from `signoff sim signoff/ubslack.toml keeper --schematic --corn
 | intb_droop_pct | at most 10 | 0.46 | |
 | errn_droop_pct | at most 10 | 1.33 | |
 
-## Layout plan
+## Layout
 
-The cell is double height, two single-height halves of at most 29 sites each, which fit between the kit's tap columns (the locked row tms_width). Its area goal is 2.5 times sky130_fd_sc_hd__dfrtp_1. The halves are to be drawn by the project's drawer (doc/layout.md) in the hd template, since lclayout routed none of the sequential and dynamic cells tried.
+ub_tms_1 is a double-height cell on the site ubslack_double, built by `make layout` from two single-height halves that the project's drawer draws from `cells/ub_tms_1.lower.layout` and `cells/ub_tms_1.upper.layout` (doc/layout.md). The flip-flop half is the lower row. The detector half is the upper row, mirrored so that both halves share the VPWR rail at y = 2.72 um. Five nets cross the middle rail on li1, through cuts in its li1 under the met1 rail: ckb, ckd, DN, ERR_N and the foot of the second stage. lclayout routed none of the sequential and dynamic cells tried in the hd template, so the halves are drawn.
 
-A column carries one nfet and one pfet under one poly line, or under two poly contacts where their gates differ, as in a transmission gate. The count below gives each group's columns and those that hold an nfet alone.
+The figures are from `make layout` and `signoff run` on commit 1e0fc27.
+
+| item | value |
+|---|---|
+| size | 22.08 by 5.44 um, 48 sites |
+| area | 120.1 um2, 4.8 times sky130_fd_sc_hd__dfrtp_1 against the goal of 2.5 |
+| flip-flop half drawn alone | 41 sites, 24 gate columns and 8 diffusion breaks |
+| detector half drawn alone | 41 sites, 24 gate columns |
+| crossings | ckb at 5.29 um, ckd at 8.05, DN at 8.97, ERR_N at 10.35 and foot at 12.65 |
+| met1 inside the cell | 11 wires and rows in the flip-flop half, 27 in the detector half |
+| access points in R0 and in MX | CK 1, D 1, RN 2, RN_ERR 1, M 1, Q 1, ERR 1 |
+| signoff's drawn checks | drc, lvs, abutment, pex, lef and original pass, and rebuilt passes for its LEF |
+
+The stitched cell is wider than either half because a crossing must stand at one x in both halves, and the detector half's crossings lie further right than the flip-flop half's. The flip-flop half takes 24 gate columns rather than 22, because a transmission-gate column with split gates has no room for its two poly contacts beside a node shared with a 1.0 um pfet, so two of its transmission gates are drawn as an nfet alone and a pfet alone. ckd and ckb run in met1 along the mcon rows. Its width beyond one site a column comes from 8 diffusion breaks, 14 li.3 steps where an output's li1 join stands beside a poly contact, 7 poly.2 steps between contact pads, and the columns moved onto tracks for crossings and port access. The detector half is bound by its 24 nfets. Its long nets, M, mb, DN, the clock pair and the four keeper nodes, take more horizontal tracks than the six met1 tracks of one row give where the first-stage networks' jumpers use the mcon rows, and the strips were spread to route them.
+
+Neither half reaches the 29 sites of tms_width, so the cell does not fit between the kit's tap columns, which stays open in `signoff/pending`.
+
+![ub_tms_1 as drawn](ub_tms_1_layout.svg)
+
+### Split
+
+The split was planned before drawing by counting columns. A column carries one nfet and one pfet under one poly line, or under two poly contacts where their gates differ, as in a transmission gate.
 
 | group | half | devices | columns | nfet alone |
 |---|---|---|---|---|
@@ -164,16 +185,12 @@ A column carries one nfet and one pfet under one poly line, or under two poly co
 | keepers of INTA and INTB | detector | 14 | 10 | 6 |
 | second stage | detector | 8 | 7 | 6 |
 
-| half | devices | sites at 1.18 devices a site | columns | diffusion breaks | middle-rail crossings | sites by columns |
+| half | devices | sites at 1.18 devices a site | columns | diffusion breaks | sites by columns | drawn alone |
 |---|---|---|---|---|---|---|
-| flip-flop | 44 | 37.3 | 22 | 5 | 5 | 29 |
-| detector | 36 | 30.5 | 24 | 3 | 5 | 29 |
+| flip-flop | 44 | 37.3 | 22 | 5 | 29 | 41 |
+| detector | 36 | 30.5 | 24 | 3 | 29 | 41 |
 
-The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, and one site for the cell's edges, and rounds up. D0 adds one break to the flip-flop half, since its inverters pair up on shared supply diffusion as d1 with d2, d3 with the stack, and DN's inverter with ERR's driver. The mode inverter moved to the detector half, which alone uses M and mb.
-
-Both halves fit 29 sites by columns with nothing to spare, and neither fits by the density of the recorded flip-flop, which the 80 devices exceed by 9.8 sites in all. The same count gives 18 sites for the recorded flip-flop (13 columns and 3 breaks), which was drawn at 22. The difference came from li1 steps of 0.34 um beside poly contacts, where a plain column step is 0.23 um, and at the same rate per column the halves would need 35 and 36 sites. ub_dutytrim_1, drawn by the drawer, has 6 columns in 7 sites, so the count holds where such steps are rare. The halves are therefore to be drawn at one column a site plus breaks. If a drawn half comes out wider, the circuit is cut in the order that the layout work sets, and the benches run again.
-
-Five nets cross the middle rail: ckb, ckd, DN, ERR_N and the foot of the second stage. CK, M and mb no longer cross, since CK drives only the clock inverter and the mode inverter sits with its loads. The estimate gives the crossings no columns of their own, which the drawn halves will settle.
+The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, and one site for the cell's edges, and rounds up. At the recorded flip-flop's rate of li1 steps of 0.34 um beside poly contacts, the halves would need 35 and 36 sites. The drawn halves came out wider than both estimates, for the reasons above.
 
 ### Circuit cuts
 
