@@ -9,7 +9,7 @@ Today the library holds two cells.
 | ub_dlystage_1 | one stage of a thermometer-coded NAND delay ladder | A, T, RI | Y, RO |
 | ub_dutytrim_1 | duty-cycle trim, the majority of CK, CKD and LOW | CK, CKD, LOW | Y |
 
-The timing-monitoring sequential ub_tms_1 (inputs CK, D, RN, RN_ERR and M, outputs Q and ERR) has its schematic, its Verilog model and its benches, which run on the schematic. Its layout and Liberty are not built yet, as `signoff/pending` lists.
+The timing-monitoring sequential ub_tms_1 (inputs CK, D, RN, RN_ERR and M, outputs Q and ERR) has its schematic, its Verilog model, a double-height layout drawn in two halves and its benches, which run on the extracted cell. Its Liberty is not built yet, and its width and several benches at ss_100C_1v60 do not meet their rows yet, as `signoff/pending` lists.
 
 ## Tools
 
