@@ -41,7 +41,7 @@ This table follows the findings R1 to R14 of "Design review of the plan" in the 
      - A double-height TMS wider than 13.34 um (29 sites) cannot sit between tap columns that alternate 13.8 um apart in neighbouring rows.
      - medium to high
      - ub_tms_1 is built from two balanced halves of at most 29 sites.
-     - tms_width, which fails on the drawn cell at 48 sites and stays open in ``signoff/pending``, and an early block run that places TMS cells between the kit's taps (not yet built).
+     - tms_width, which fails on the drawn cell at 43 sites and stays open in ``signoff/pending``, and an early block run that places TMS cells between the kit's taps (not yet built).
    * - R7
      - In any one stopped-clock state only one of INTA and INTB floats, so with D low a missing INTA keeper goes unseen.
      - medium to high
@@ -146,7 +146,7 @@ The third round of "Design review of the plan" raised R20 to R23 against the lay
      - A drawn 26-device flip-flop took 22 sites for 13 columns and 3 breaks, since li1 steps beside poly contacts are 0.34 um and not 0.23 um, so a count of one site a column misses about four sites.
      - high
      - The split of ub_tms_1 gives each half's columns, breaks and middle-rail crossings, and the sites both by columns and at the recorded flip-flop's rate of 0.34 um steps (doc/ub_tms_1.md). The halves are drawn by the drawer, detector half first, and the circuit is cut in the stated order if a half is wider than 29 sites.
-     - The split table and the drawn widths in doc/ub_tms_1.md (Layout), the two cuts run on the schematic, which fail benches (Circuit cuts), and tms_width, which fails at 48 sites and stays open.
+     - The split table and the drawn widths in doc/ub_tms_1.md (Layout), the two cuts run on the schematic, which fail benches (Circuit cuts), and tms_width, which fails at 43 sites and stays open.
    * - R23
      - ub_tms_1 would first be placed only after its full characterisation, and ``signoff run --early`` runs only on a block configuration, which this library does not have.
      - medium to high
@@ -176,7 +176,7 @@ The fourth round of "Design review of the plan" raised R24 to R28, after a sweep
      - The circuit that covers has 80 devices, which at 1.18 devices a site would need 67.8 sites against the 58 of two halves.
      - high
      - The split counts columns, diffusion breaks and middle-rail crossings for each half, 29 sites each by columns, with the mode inverter moved to the detector half. At the recorded flip-flop's rate of 0.34 um li1 steps the halves would need 35 and 36 sites, so a drawn half that comes out wider is cut in the order that the layout work sets, and the benches run again.
-     - The split table in doc/ub_tms_1.md, with the drawn halves of 41 sites each beside it, and tms_width, which fails at 48 sites and stays open.
+     - The split table in doc/ub_tms_1.md, with the drawn halves of 43 and 41 sites beside it, and tms_width, which fails at 43 sites and stays open.
    * - R26
      - Feeding the master from the D pin again leaves margins within a sweep step of zero at ss, so that fault might not be caught.
      - medium

@@ -151,20 +151,20 @@ The figures are from `signoff sim signoff/ubslack.toml keeper --schematic --corn
 
 ub_tms_1 is a double-height cell on the site ubslack_double, built by `make layout` from two single-height halves that the project's drawer draws from `cells/ub_tms_1.lower.layout` and `cells/ub_tms_1.upper.layout` (doc/layout.md). The flip-flop half is the lower row. The detector half is the upper row, mirrored so that both halves share the VPWR rail at y = 2.72 um. Five nets cross the middle rail on li1, through cuts in its li1 under the met1 rail: ckb, ckd, DN, ERR_N and the foot of the second stage. lclayout routed none of the sequential and dynamic cells tried in the hd template, so the halves are drawn.
 
-The figures are from `make layout` and `signoff run` on commit 1e0fc27.
+The figures are from `make layout` and `signoff run` on commit 4b507a9.
 
 | item | value |
 |---|---|
-| size | 22.08 by 5.44 um, 48 sites |
-| area | 120.1 um2, 4.8 times sky130_fd_sc_hd__dfrtp_1 against the goal of 2.5 |
-| flip-flop half drawn alone | 41 sites, 24 gate columns and 8 diffusion breaks |
-| detector half drawn alone | 41 sites, 24 gate columns |
-| crossings | ckb at 5.29 um, ckd at 8.05, DN at 8.97, ERR_N at 10.35 and foot at 12.65 |
-| met1 inside the cell | 11 wires and rows in the flip-flop half, 27 in the detector half |
-| access points in R0 and in MX | CK 1, D 1, RN 2, RN_ERR 1, M 1, Q 1, ERR 1 |
+| size | 19.78 by 5.44 um, 43 sites |
+| area | 107.6 um2, 4.3 times sky130_fd_sc_hd__dfrtp_1 against the goal of 2.5 |
+| flip-flop half drawn alone | 43 sites, 24 gate columns and 7 diffusion breaks |
+| detector half drawn alone | 41 sites, 24 gate columns and 5 diffusion breaks |
+| crossings | ckb at 5.75 um, ckd at 8.51, DN at 9.43, ERR_N at 10.81 and foot at 13.57 |
+| met1 inside the cell | 13 wires and rows in the flip-flop half, 27 in the detector half |
+| access points in R0 and in MX | one for each of CK, D, RN, RN_ERR, M, Q and ERR |
 | signoff's drawn checks | drc, lvs, abutment, pex, lef and original pass, and rebuilt passes for its LEF |
 
-The stitched cell is wider than either half because a crossing must stand at one x in both halves, and the detector half's crossings lie further right than the flip-flop half's. The flip-flop half takes 24 gate columns rather than 22, because a transmission-gate column with split gates has no room for its two poly contacts beside a node shared with a 1.0 um pfet, so two of its transmission gates are drawn as an nfet alone and a pfet alone. ckd and ckb run in met1 along the mcon rows. Its width beyond one site a column comes from 8 diffusion breaks, 14 li.3 steps where an output's li1 join stands beside a poly contact, 7 poly.2 steps between contact pads, and the columns moved onto tracks for crossings and port access. The detector half is bound by its 24 nfets. Its long nets, M, mb, DN, the clock pair and the four keeper nodes, take more horizontal tracks than the six met1 tracks of one row give where the first-stage networks' jumpers use the mcon rows, and the strips were spread to route them.
+A crossing must stand at one x in both halves, so the order of each half's strips is chosen to bring its crossings near the other's. The flip-flop half sets the width. Its master, D0 and the master's clear NAND fill the room between its crossings, and the detector half is pushed right to meet them and fills the same 43 sites. The flip-flop half takes 24 gate columns rather than 22, because a transmission-gate column with split gates has no room for its two poly contacts beside a node shared with a 1.0 um pfet, so two of its transmission gates are drawn as an nfet alone and a pfet alone. ckd and ckb run in met1 along the mcon rows. Beyond one site a column, its width comes from 7 diffusion breaks, 9 li.3 steps where an li1 join stands beside a poly contact, 6 poly.2 steps between contact pads, 8 m1.2 steps between met1 landings of different nets, and 5 columns moved onto tracks for crossings and port access, as the drawer reports them for each column. The detector half is bound by its 24 nfets. Its long nets, M, mb, DN, the clock pair and the four keeper nodes, take more horizontal tracks than the six met1 tracks of one row give where the first-stage networks' jumpers use the mcon rows, and the strips were spread to route them.
 
 Neither half reaches the 29 sites of tms_width, so the cell does not fit between the kit's tap columns, which stays open in `signoff/pending`.
 
@@ -187,7 +187,7 @@ The split was planned before drawing by counting columns. A column carries one n
 
 | half | devices | sites at 1.18 devices a site | columns | diffusion breaks | sites by columns | drawn alone |
 |---|---|---|---|---|---|---|
-| flip-flop | 44 | 37.3 | 22 | 5 | 29 | 41 |
+| flip-flop | 44 | 37.3 | 22 | 5 | 29 | 43 |
 | detector | 36 | 30.5 | 24 | 3 | 29 | 41 |
 
 The density is that of a drawn 26-device flip-flop with clear ("A resettable flip-flop drawn with gdstk in the hd template", in the project's shared records). The estimate by columns adds 1.13 sites for each diffusion break, the 0.52 um that the same drawing needed from contact to contact, and one site for the cell's edges, and rounds up. At the recorded flip-flop's rate of li1 steps of 0.34 um beside poly contacts, the halves would need 35 and 36 sites. The drawn halves came out wider than both estimates, for the reasons above.
@@ -227,6 +227,20 @@ errhold releases RN_ERR after the edge that closes the window by a limit chosen 
 | ss_100C_1v60 | 272 ps | 227 ps | 410 ps |
 
 The characterisation of ub_tms_1 gives RN_ERR's removal in Liberty, and the bench's limit then comes from that one source.
+
+## Benches on the extracted cell
+
+Now that ub_tms_1 is drawn, signoff runs its benches on the netlist that it extracts from the layout, with 58.6 fF of wiring capacitance. The figures are from `signoff run signoff/ubslack.toml` on commit 4b507a9. Every bench passes at tt_025C_1v80, and the keeper bench passes at ss_100C_1v60, with droops of 0.92% on INTA, 0.38% on INTB and 2.90% on ERR_N. At ss_100C_1v60 table1 case0, case1, case6 and case7, the four inside cases of window, errhold's held and release_after_close, and fdm_setup_covered fail. They stay open in `signoff/pending` until the extracted cell is mended.
+
+The wiring slows D0 and the resets of INTA and INTB to about twice their schematic values.
+
+| figure | schematic, tt_025C_1v80 | extracted, tt_025C_1v80 | schematic, ss_100C_1v60 | extracted, ss_100C_1v60 |
+|---|---|---|---|---|
+| D0's delay, D rising and falling | 397 and 344 ps | 761 and 663 ps | 683 and 563 ps | 1305 and 1107 ps |
+| later reset of INTA and INTB after the closing edge, FDM and BDM | 190 and 156 ps | 414 and 299 ps | 272 and 227 ps | 613 and 453 ps |
+| fdm_setup's least margin | 35 ps | 60 ps | 100 ps | every case misses points |
+
+errhold still releases RN_ERR at the schematic's limits of 290 and 410 ps, which now fall before the resets.
 
 ## Detection window on the schematic
 
