@@ -185,10 +185,16 @@ def test_minimum_step_is_licon11():
 
 # device widths
 
-def test_wider_pfet_moves_only_its_own_coordinates(tmp_path):
+def widened(tmp_path, device):
+    # the test schematic with one 0.42 um pfet widened to 0.63 um
+    line = f'{device} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w='
     wider = tmp_path / 'drawer_cells.spice'
-    wider.write_text(SCHEMATIC.read_text().replace('XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
-                                                   'XMP1 Y1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    wider.write_text(SCHEMATIC.read_text().replace(line + '0.42', line + '0.63'))
+    return wider
+
+
+def test_wider_pfet_moves_only_its_own_coordinates(tmp_path):
+    wider = widened(tmp_path, 'XMP1 Y1 A')
     before = draw('drawer_chain', CHAIN, SCHEMATIC)
     after = draw('drawer_chain', CHAIN, wider)
     assert positions(before) == positions(after)
@@ -229,9 +235,7 @@ def test_width_step_holds_the_gates_apart(tmp_path):
 
 
 def test_contact_rows_ignore_devices_across_a_break(tmp_path):
-    wider = tmp_path / 'drawer_cells.spice'
-    wider.write_text(SCHEMATIC.read_text().replace('XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42',
-                                                   'XMP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63'))
+    wider = widened(tmp_path, 'XMP2 Z B')
     before = draw('drawer_pair', PAIR, SCHEMATIC)
     after = draw('drawer_pair', PAIR, wider)
     assert after.poly_rows[1] == before.poly_rows[1]

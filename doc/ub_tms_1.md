@@ -155,7 +155,7 @@ The figures are from `make layout` and `signoff run` on commit 4b507a9.
 
 | item | value |
 |---|---|
-| size | 19.78 by 5.44 um, 43 sites |
+| size | 19.78 by 5.44 um, 43 sites, against the 29 of tms_width and the library's goal of 25 |
 | area | 107.6 um2, 4.3 times sky130_fd_sc_hd__dfrtp_1 against the goal of 2.5 |
 | flip-flop half drawn alone | 43 sites, 24 gate columns and 7 diffusion breaks |
 | detector half drawn alone | 41 sites, 24 gate columns and 5 diffusion breaks |
