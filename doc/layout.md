@@ -2,7 +2,7 @@
 
 ## Flow
 
-A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads. A double-height cell is drawn in two halves, from `cells/CELL.lower.layout` and `cells/CELL.upper.layout`. In every case the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated, ub_dutytrim_1 is drawn from its layout source, and ub_tms_1 is to be the first cell drawn in halves. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer takes their place in a drawn cell.
+A cell's layout is either generated from its schematic by lclayout 0.0.18, driven by the technology file `tech/sky130a_hd.py`, or drawn. A drawn cell has a layout source `cells/CELL.layout`, which the drawer `ubslack.drawer` reads. A double-height cell is drawn in two halves, from `cells/CELL.lower.layout` and `cells/CELL.upper.layout`. In every case the cell is then finished for the sky130_fd_sc_hd row. ub_dlystage_1 is generated, ub_dutytrim_1 is drawn from its layout source, and ub_tms_1 is drawn in halves. `make layout` runs `python -m ubslack.layout`, which does the following for each cell that has a recipe `cells/CELL.toml`. Steps 1 and 2 apply to generated cells, and the drawer takes their place in a drawn cell.
 
 1. `ubslack.netlist` writes lclayout's input netlist from `cells/CELL.spice`. Device models lose the kit prefix, a special_nfet_01v8 becomes nfet_01v8 since lclayout reads a device as n-type only when its model name starts with n, and the body ports VNB and VPB are folded onto VGND and VPWR.
 2. `ubslack.lclayout_run` runs lclayout on a copy of the committed placement `cells/CELL.place.json`, with the recipe's counts (`route_max_iter`, `place_max_candidates`), a memory limit and a fixed hash seed. lclayout's own netlist comparison is skipped because it names devices NMOS and PMOS and so never matches the kit's model names. signoff's lvs judges the finished layout.
