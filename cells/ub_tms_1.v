@@ -23,6 +23,7 @@ module ub_tms_1 (
 );
 
     // detection offset in ns, the window's lead on the CK rise at tt, until Liberty carries it
+    // DN is delayed by the offset alone, so the model's window closes later than the cell's
     parameter DETECTION_OFFSET = 0.15;
 
     input  CK;

@@ -12,7 +12,7 @@ ub_mulmon is the block that proves the library in a routed design. It holds the 
 | BYPASS | input | high selects CK itself, low selects the trimmed clock |
 | CKT | output | the selected clock |
 
-CK drives A of stage 0 of the 16-stage ladder ub_ladder16, input CK of `duty_trim`, a ub_dutytrim_1, and input A1 of `clock_select`, a sky130_fd_sc_hd__mux2_1. The ladder's delayed clock CKD drives CKD of `duty_trim`, whose output drives A0. BYPASS drives S, and the mux drives CKT. The ladder is described in "The 16-stage ladder" and the trim cell in doc/ub_dutytrim_1.md. The TMS cells will take the mux's output inside the block.
+CK drives A of stage 0 of the 16-stage ladder ub_ladder16, input CK of `duty_trim`, a ub_dutytrim_1, and input A1 of `clock_select`, a sky130_fd_sc_hd__mux2_1. The ladder's delayed clock CKD drives CKD of `duty_trim`, whose output drives A0. BYPASS drives S, and the mux drives CKT. The ladder is described in "The 16-stage ladder" and the trim cell in doc/ub_dutytrim_1.md. The TMS cells will take the mux's output through the clock tree, which holds their CK slew within the max_transition that doc/ub_tms_1.md gives for CK.
 
 | register | width | clock | function |
 |---|---|---|---|

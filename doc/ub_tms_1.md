@@ -4,7 +4,7 @@
 
 ub_tms_1 is the timing-monitoring sequential of the library, after the TMS paper ("A Timing-Monitoring Sequential for Forward and Backward Error-Detection in 28 nm FD-SOI", section II). It is a D flip-flop with asynchronous clear and a two-stage dynamic error detector. The detector flags a transition of D inside a detection window, which is the high phase of CK in forward-detection mode (FDM, M low) or the low phase in backward-detection mode (BDM, M high). The error flag ERR is sticky until RN_ERR is taken low.
 
-The flip-flop samples D on the rising edge of CK and holds Q at 0 while RN is low. The detector sees DN, the output of the inverting delay line D0. D0 shifts the window earlier, so that an edge of D just before the clock edge that opens the window is still seen inside it, and an edge late in the phase is not. The shift of the window's opening edge is the detection offset.
+The flip-flop samples D on the rising edge of CK and holds Q at 0 while RN is low. The detector sees DN, the output of the inverting delay line D0. D0 shifts the window earlier, so that an edge of D just before the clock edge that opens the window is still seen inside it, and an edge late in the phase is not. The shift of the window's opening edge is the detection offset. The window closes earlier than the phase by more than the offset, by D0's delay and by the time that the second stage needs to set ERR before the next phase resets INTA and INTB. In D's time the window is therefore shorter than the phase, and an edge of D late in the phase raises no ERR. The behavioural model, `cells/ub_tms_1.v`, delays DN by the detection offset alone, so its window closes later than the cell's.
 
 The flip-flop takes D from d2, the output of D0's second stage, rather than from the pin, so that one stage turns a slow D into a sharp edge for the flip-flop and the detector alike. Every clocked device of the flip-flop and the detector is driven by the local pair ckb and ckd, never by CK itself, so that a slow CK moves the flip-flop's capture and the window's opening together. The stages of D0 after d2 set how far the offset reaches ahead of the flip-flop's setup time.
 
@@ -25,6 +25,8 @@ The first stage drives the dynamic nodes INTA and INTB from the clock pair, M an
 | VGND | supply | ground |
 | VPB | supply | pfet body (nwell) |
 | VNB | supply | nfet body (substrate) |
+
+The benches load Q and ERR with 2 fF. ERR is the output of the ERR_N keeper's minimum forward inverter. A heavier load slows ERR, so the keeper's pfet holds ERR_N up for longer while the second stage discharges it, and an error late in the window is then lost at ss_100C_1v60. ERR is meant to drive one gate input close by.
 
 ## Function
 
@@ -244,7 +246,7 @@ errhold still releases RN_ERR at the schematic's limits of 290 and 410 ps, which
 
 ## Detection window on the schematic
 
-The window bench (`benches/window.sp`) places its cases by the time at which DN changes and takes D0's delay from its own run. A first short run measures the delay from D to DN at half supply, for a rising and a falling D, and prints the two as d0_rise_ps and d0_fall_ps. Each D edge then starts earlier than its change of DN by the delay of its own polarity, so the cases keep their places against CK whatever the length of D0. ERR must be set when DN changes 0.8 ns or 1.2 ns after the edge that opens the window, and stay clear when DN changes 0.5 ns before the opening edge or 0.5 ns after the closing edge, in both modes and for both edges of D. The first stage runs from ckd, two inverters behind CK, and the old level of DN must then last long enough to flip INTA or INTB against its keeper, so the window on DN opens up to 0.5 ns after the clock edge at ss_100C_1v60. The inside cases lie beyond that.
+The window bench (`benches/window.sp`) places its cases by the time at which DN changes and takes D0's delay from its own run. A first short run measures the delay from D to DN at half supply, for a rising and a falling D, and prints the two as d0_rise_ps and d0_fall_ps. Each D edge then starts earlier than its change of DN by the delay of its own polarity, so the cases keep their places against CK whatever the length of D0. ERR must be set when DN changes 0.8 ns or 1.2 ns after the edge that opens the window, and stay clear when DN changes 0.5 ns before the opening edge or 0.5 ns after the closing edge, in both modes and for both edges of D. The first stage runs from ckd, two inverters behind CK, and the old level of DN must then last long enough to flip INTA or INTB against its keeper, so the window on DN opens up to 0.5 ns after the clock edge at ss_100C_1v60. The inside cases lie beyond that. No inside case lies near the closing edge, so the bench does not find where the window closes.
 
 | corner | d0_rise_ps, D rising | d0_fall_ps, D falling | window figures |
 |---|---|---|---|
@@ -257,7 +259,7 @@ The figures are from `signoff sim signoff/ubslack.toml window --schematic` at ea
 
 In FDM every D edge must give either the new Q or a raised ERR. The fdm_setup bench (`benches/fdm_setup.sp`) sweeps one D edge across the CK rise with M low and RN_ERR high, for both edges of D, D slews of 0.01 and 1.5 ns and CK slews of 0.05 and 0.3 ns, 20% to 80%. Each case checks 51 points 20 ps apart, from 0.8 ns before the CK rise to 0.2 ns after it, and then bisects each boundary twice, to 5 ps. A point is read 2.5 ns after the later of the CK rise and D's edge. A 1.5 ns D at ss_100C_1v60 needed more than 1.6 ns, and the rest is kept for the extracted cell. Setup is the latest D edge with Q right and the offset the earliest with ERR high, both in ps before the CK rise at half supply, and the margin is the offset less the setup. The bench prints covered as 1 where every point of every case gives Q right or ERR high and every margin is at least 25 ps, and the project's row fdm_setup_covered requires it at both corners.
 
-CK's max_transition in ub_tms_1's Liberty is 0.3 ns, the slowest CK slew that the bench covers.
+CK's max_transition in ub_tms_1's Liberty is 0.3 ns, the slowest CK slew that the bench covers. ERR's max_capacitance there is no greater than the load that the benches cover, given under Ports.
 
 The figures are from `signoff sim signoff/ubslack.toml fdm_setup --schematic` on commit 5f84fb3, in ps. The signoff run of CI on commit b76ad55, with the sweep from 0.8 ns before to 0.2 ns after the CK rise and each point read 2 ns after its later edge, gave the same figures, and the plot is drawn from it. There each corner's session took 81 s on two cores.
 
