@@ -26,7 +26,7 @@ The first stage drives the dynamic nodes INTA and INTB from the clock pair, M an
 | VPB | supply | pfet body (nwell) |
 | VNB | supply | nfet body (substrate) |
 
-The benches load Q and ERR with 2 fF. ERR is the output of the ERR_N keeper's minimum forward inverter. A heavier load slows ERR, so the keeper's pfet holds ERR_N up for longer while the second stage discharges it, and an error late in the window is then lost at ss_100C_1v60. ERR is meant to drive one gate input close by.
+The benches load Q and ERR with 2 fF. ERR also drives the gate of the ERR_N keeper's pfet, so a heavier load holds that pfet on for longer while the second stage discharges ERR_N, and an error late in the window is then lost at ss_100C_1v60. ERR is meant to drive one gate input close by.
 
 ## Function
 
